@@ -1,0 +1,44 @@
+# ==============================================================================
+# converter_post.py
+# Linearity figures of the converter bench
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+from fulsar import linearity, spicelog
+
+FRAMES = 10
+END_MARK = "frames_read"
+
+
+def measure(text):
+    """Figures of one converter run from its log: codes in rising input order, error, gain."""
+    names = [f"input_lsb_{frame}" for frame in range(FRAMES)] + [f"frame_code_{frame}" for frame in range(FRAMES)]
+    values = spicelog.read(text, names, END_MARK)
+    pairs = sorted((values[f"input_lsb_{frame}"], values[f"frame_code_{frame}"]) for frame in range(FRAMES))
+    inputs = [pair[0] for pair in pairs]
+    codes = [pair[1] for pair in pairs]
+    if any(code != int(code) or not 0 <= code < 256 for code in codes):
+        raise linearity.LinearityError(f"a frame code is not an 8-bit integer: {codes}")
+    result = linearity.fit(inputs, codes)
+    figures = {f"code_{index}": int(code) for index, code in enumerate(codes)}
+    figures |= {"code_error_lsb": result.code_error_lsb, "ideal_error_lsb": result.ideal_error_lsb, "gain": result.gain}
+    return figures
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        figures = measure(log.read_text())
+    except (OSError, spicelog.LogError, linearity.LinearityError) as error:
+        print(f"converter post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
