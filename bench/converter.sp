@@ -61,7 +61,7 @@ rinn vinn_drive vinn 1k
 .tran 5n 113u
 
 .control
-save v(clk) v(outp) v(outn) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref_source)
+save v(clk) v(outp) v(outn) v(xdut.xcore.decision_p) v(xdut.xcore.decision_n) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref_source)
 run
 
 * Power over whole frames 1 to 10
@@ -69,6 +69,24 @@ meas tran vdda_current avg i(vdda) from=11u to=111u
 meas tran vref_current avg i(vref_source) from=11u to=111u
 let power_uw = -1e6*(vdd_level*vdda_current + vref_level*vref_current)
 print power_uw
+
+* Decision hold after each capture edge of frame 1. The latch keeps the
+* decision until one comparator output falls in the next evaluation.
+let decision_low = (v(xdut.xcore.decision_p) + v(xdut.xcore.decision_n) - abs(v(xdut.xcore.decision_p) - v(xdut.xcore.decision_n)))/2
+let hold_ns = 1e6
+let nominal = 14e-6
+while nominal < 21.5e-6
+  let edge = -1
+  let next_decision = -1
+  meas tran edge when v(clk)=$&vdd_level/2 rise=1 from=$&nominal
+  meas tran next_decision when decision_low=$&vdd_level/2 fall=1 from=$&edge
+  let hold = (next_decision - edge)*1e9
+  if hold < hold_ns
+    let hold_ns = hold
+  end
+  let nominal = nominal + 1e-6
+end
+print hold_ns
 
 * Frame codes, read in the sample phase after each frame
 let frame = 0
