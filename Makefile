@@ -21,10 +21,9 @@ include logic/logic.mk
 # Generated netlists
 # ------------------------------------------------------------------------------
 
-cdac: circuit/cdac.spice
-
-circuit/cdac.spice: circuit/cdac.py
-	$(PYTHON) circuit/cdac.py > $@
+# Typed out on every build, so the committed netlist can't drift from its script
+cdac:
+	$(PYTHON) circuit/cdac.py > circuit/cdac.spice
 
 # ------------------------------------------------------------------------------
 # Simulation

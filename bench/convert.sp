@@ -28,16 +28,21 @@ rinn vinn_drive vinn 1k
 * ------------------------------------------------------------------------------
 
 * The frame starts at 1 us, so decision k follows the falling clock edge at
-* 2.5 + k us and the code is read in the next sample phase.
+* 2.5 + k us, and the code is read in the next sample phase. Each time runs
+* from the clock's falling edge at the macro pin.
 .control
-save v(clk) DECISION_NODES v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(clk) v(xdut.xcore.decision_p) v(xdut.xcore.decision_n) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
 
+* Either comparator output falls at the decision
+let decision_low = (v(xdut.xcore.decision_p) + v(xdut.xcore.decision_n) - abs(v(xdut.xcore.decision_p) - v(xdut.xcore.decision_n)))/2
 let decision = 1
 while decision < 9
-  let edge = 2.5e-6 + decision*1e-6
+  let nominal = 2.4e-6 + decision*1e-6
+  let edge = -1
   let ready = -1
-  meas tran ready when DECISION_EXPRESSION=$&vdd_level/2 rise=1 from=$&edge
+  meas tran edge when v(clk)=$&vdd_level/2 fall=1 from=$&nominal
+  meas tran ready when decision_low=$&vdd_level/2 fall=1 from=$&edge
   let decision_ns = (ready - edge)*1e9
   echo "decision_ns_$&decision = $&decision_ns"
   let decision = decision + 1
