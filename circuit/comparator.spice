@@ -1,0 +1,78 @@
+* ==============================================================================
+* comparator.spice
+* PMOS-input StrongARM comparator with output inverters
+* ==============================================================================
+
+.subckt comparator inp inn clkc outp outn vdda vssa
+
+* ------------------------------------------------------------------------------
+* Tail
+* ------------------------------------------------------------------------------
+
+* Weak tail, so the integration is slow enough to average noise and the
+* decision stays near 10 ns at ss_1v62_m20
+xtail  tail   clkc  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+
+* Four 8 x 1 um fingers a side, 32 um2 for 2.7 mV pair mismatch at low overdrive.
+* The fingers map onto the common-centroid layout.
+xpair_p1  first_p  inp  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_p2  first_p  inp  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_p3  first_p  inp  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_p4  first_p  inp  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_n1  first_n  inn  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_n2  first_n  inn  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_n3  first_n  inn  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xpair_n4  first_n  inn  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+
+* ------------------------------------------------------------------------------
+* Cross-coupled latch
+* ------------------------------------------------------------------------------
+
+* 2 um2 a device, because latch mismatch reaches the input divided by the
+* integration gain. latch_p rises when inp is the lower input.
+xlatch_pp  latch_p  latch_n  first_p  vdda  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
+xlatch_pn  latch_n  latch_p  first_n  vdda  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
+xlatch_np  latch_p  latch_n  vssa     vssa  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
+xlatch_nn  latch_n  latch_p  vssa     vssa  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
+
+* ------------------------------------------------------------------------------
+* Reset to ground and hysteresis clearing
+* ------------------------------------------------------------------------------
+
+* Minimum size, since the reset phase lasts 500 ns
+xreset_fp  first_p  clkc  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+xreset_fn  first_n  clkc  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+xreset_lp  latch_p  clkc  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+xreset_ln  latch_n  clkc  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+
+* Shorts the latch outputs in reset, so no residue of the last decision is kept
+xclear     latch_p  clkc  latch_n  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+
+* ------------------------------------------------------------------------------
+* Output inverters
+* ------------------------------------------------------------------------------
+
+* A wide PMOS raises the threshold, so the common rise of both latch outputs
+* before regeneration never trips either inverter.
+xout_pp  outp  latch_p  vdda  vdda  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  nf=1
+xout_pn  outp  latch_p  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+xout_np  outn  latch_n  vdda  vdda  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  nf=1
+xout_nn  outn  latch_n  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cwire_tail     tail     vssa  4f
+cwire_first_p  first_p  vssa  3f
+cwire_first_n  first_n  vssa  3f
+cwire_latch_p  latch_p  vssa  2f
+cwire_latch_n  latch_n  vssa  2f
+cwire_outp     outp     vssa  2f
+cwire_outn     outn     vssa  2f
+
+.ends comparator

@@ -1,0 +1,46 @@
+* ==============================================================================
+* core.spice
+* Comparator, clock buffer, decision latch and sampling switches
+* ==============================================================================
+
+.include comparator.spice
+.include clock_buffer.spice
+.include decision_latch.spice
+.include sampling_switch.spice
+
+.subckt core vinp vinn topp topn clk en sample outp outn vdda vssa
+
+* ------------------------------------------------------------------------------
+* Sampling switches
+* ------------------------------------------------------------------------------
+
+xswitch_p  vinp  topp  sample  vdda  vssa  sampling_switch
+xswitch_n  vinn  topn  sample  vdda  vssa  sampling_switch
+
+* ------------------------------------------------------------------------------
+* Comparator and clock
+* ------------------------------------------------------------------------------
+
+xclock       clk   en    clkc  vdda  vssa  clock_buffer
+xcomparator  topp  topn  clkc  decision_p  decision_n  vdda  vssa  comparator
+
+* ------------------------------------------------------------------------------
+* Decision latch
+* ------------------------------------------------------------------------------
+
+* decision_n falls when topp is the higher input and sets outp
+xlatch  decision_n  decision_p  outp  outn  vdda  vssa  decision_latch
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cwire_topp        topp        vssa  15f
+cwire_topn        topn        vssa  15f
+cwire_clkc        clkc        vssa  5f
+cwire_decision_p  decision_p  vssa  3f
+cwire_decision_n  decision_n  vssa  3f
+cwire_outp        outp        vssa  5f
+cwire_outn        outn        vssa  5f
+
+.ends core
