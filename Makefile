@@ -35,6 +35,7 @@ typ: all
 
 convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/convert -j $(JOBS)
+	@grep -h "^decision_ns_[1-8] = \|^code = " build/convert/spec/convert/*/run.log
 
 comparator: all
 	$(SIGNOFF) sim $(CONFIG) comparator_delay comparator_noise comparator_offset --out build/comparator -j $(JOBS)

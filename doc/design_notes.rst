@@ -13,3 +13,95 @@ fulsar Design Notes
 Each design failure met while the blocks were built is given below with its
 cause and fix, in the order in which it was met. Each names the bench, corner
 and netlist that showed it.
+
+1.1 Reference driver pulled the top plate below ground
+------------------------------------------------------
+
+The first reference driver (pull-up 4/0.35, pull-down 1/0.15) dropped the top
+plate 306 mV (ss_1v62_m20) and 235 mV (ff_1v98_85) below its final value
+during the MSB step, in ``dac_settling`` on the schematic. The pull-down was
+about four times stronger than the pull-up path of the banks still at VREF,
+so those plates were dragged down with the falling bank. At mid-scale that
+puts the top plate about 0.3 V below ground, where the open NMOS sampling
+switch conducts. The pull-down was made narrower and longer (0.42/0.5) and
+the pull-up twice as wide (8/0.35). The undershoot is now below 1 uV at every
+corner, and the MSB loop resistance at ss_1v62_m20 is about 1.0 kohm, inside
+the 1.5 kohm budget. The bench prints ``undershoot_mv`` so that a regression
+shows.
+
+1.2 Low-threshold PMOS below its model bin
+------------------------------------------
+
+A ``pfet_01v8_lvt`` of L = 0.15 um stopped ngspice with "could not find a
+valid modelname", because the PDK's low-threshold PMOS models start at
+0.35 um. The reference driver's pull-up and the sampling switch's PMOS use
+L = 0.35 um.
+
+1.3 Slow decisions at low common mode and fast corner
+-----------------------------------------------------
+
+``comparator_delay`` read 12.8 ns at ff_1v98_85 with a 0.05 V common mode,
+on the schematic. The output inverters had a long NMOS, so their threshold
+sat above the level at which the winning latch node first settles, and from
+there the node could only follow the slowly rising tail. The output NMOS was
+shortened to L = 0.15 um, which gives 9.6 ns. The losing side was checked
+again and never falls below about 30 mV under the supply.
+
+1.4 Glitch on the comparator clock when enable rises
+----------------------------------------------------
+
+With equal delay chains on clk and en, the two raced in the clock buffer and
+``clkc`` dipped to 0.12 V when en rose, which would start a false evaluation.
+The en chain was made twice as long (four inverters against two), so the
+delayed en always moves while ``resetb`` holds ``clkc`` high. No glitch is
+left at any corner.
+
+1.5 Tail too strong for noise and for its planted fault
+-------------------------------------------------------
+
+The first tail (1/0.5) decided in 5.5 ns at ss_1v62_m20, with a very short
+integration, so noise was worse, and a tail length typed ten times long
+would probably still have met 60 ns. The tail length was set to 2 um, which
+gives 9.9 ns at ss_1v62_m20, and the ``tail_length`` fault then reads
+80.6 ns there.
+
+1.6 Noise estimate at the balanced latch point
+----------------------------------------------
+
+At the balanced operating point of the regeneration phase the latch holds the
+drains of the PMOS input pair near the tail, so the pair is in triode and its
+small-signal gain is near zero. Referred by that gain, ``.noise`` gave
+8.4 mV (0.45 V common mode) and 37 mV (0.05 V) at tt_1v80_27, which
+describes a state that the comparator never integrates in, because the pair
+drains start each evaluation at ground. A second form that referred the latch
+output noise to the input by the integration gain read the transient shows
+(0.016 to 0.089 mV) left out the pair's own thermal noise during the
+integration, and changed by a factor of two between netlists that differed
+only in the clock buffer. The bench now adds that pair noise as
+4kT/(gm·T) referred to the differential input, with gm of one side taken
+from the transient halfway through the integration, T the measured
+integration time and a noise factor of 1. The estimate is 0.17 to 0.29 mV
+over the three corners, and the pair term dominates it.
+
+1.7 Verilator build traps
+-------------------------
+
+ngspice's ``vlnggen`` names its output after the first argument that ends in
+``.v``, so SystemVerilog sources gave a hidden file ``.so``, and it exits 0
+even when Verilator fails. The build runs in a fresh ``build/logic`` folder
+and renames the result, so a failed build stops make and leaves no stale
+object. A reset held low from time zero had no falling edge in Verilator, so
+``sample`` stayed low until the first clock edge. The build passes
+``--x-initial-edge``. A string vector in ``sim_args`` makes ngspice lower the
+case of the whole model line, the path of the shared object with it, so the
+``d_cosim`` model names the library in ``simulation`` alone.
+
+1.8 ngspice control scripts
+---------------------------
+
+``reset`` clears the save list, so a ``save`` of a device's ``gm`` given once
+before a loop of ``alterparam`` and ``reset`` was ignored and the measure
+found nothing. The noise bench gives its saves after each ``reset``, and
+resets once more before ``.noise``, whose vectors the transient's save list
+would hide. ngspice's control language has no ``sum``, so the DAC bench keeps
+a running total.
