@@ -99,6 +99,8 @@ yet is named as such, and its case stands in ``signoff/pending``.
        and slope from transistor runs of the core with the array at each
        corner, droop included, and apply it before quantisation.
      - Not built yet: the rule is written into the pending row of the model.
+       The converter bench shows no such error at the ten inputs: its code
+       error equals the ideal quantiser's at every corner.
    * - S2
      - Ten rising inputs 25 LSB apart turn incomplete tracking into one
        common offset, which the fit removes. At 45 kohm of source plus switch
@@ -118,5 +120,6 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - A NAND set-reset latch after the comparator's output inverters holds
        the decision until the next evaluation. The flow must also constrain
        ``comp`` with its real minimum delay.
-     - The converter bench prints the decision hold after the capture edge at
-       every corner. The flow constraint is pending with the flow.
+     - The own row ``decision_hold`` (at least 250 ns, a quarter period) on
+       the converter bench at every corner. The flow constraint is pending
+       with the flow.
