@@ -82,7 +82,8 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - medium
      - The benches drive the clock through 100 ohm, VREF through 100 ohm with
        no decoupling and each input through 1 kohm.
-     - The converter bench at every corner, and the DAC settling bench.
+     - The converter bench at every corner, and the DAC settling bench
+       (run at every corner outside CI, since no row uses it).
    * - R9
      - Once the core is drawn, the offset row is judged only on the extracted
        core, and the specification asks for it on the schematic too.
