@@ -24,12 +24,7 @@ rclock  clk_drive  clk  100
 * Logic drive and receivers
 * ------------------------------------------------------------------------------
 
-ven         en_drive      0  {vdd}
-vsample     sample_drive  0  0
-xbuf_en     en_drive      0  0  vdda  vdda  en      sky130_fd_sc_hd__buf_2
-xbuf_sample sample_drive  0  0  vdda  vdda  sample  sky130_fd_sc_hd__buf_2
-xload_p     outp          0  0  vdda  vdda  outp_b  sky130_fd_sc_hd__inv_1
-xload_n     outn          0  0  vdda  vdda  outn_b  sky130_fd_sc_hd__inv_1
+.include comparator_logic.inc
 
 * ------------------------------------------------------------------------------
 * Top plates
