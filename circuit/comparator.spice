@@ -9,9 +9,10 @@
 * Tail
 * ------------------------------------------------------------------------------
 
-* Weak tail, so the integration is slow enough to average noise and the
-* decision stays near 10 ns at ss_1v62_m20
-xtail  tail   clkc  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
+* Weak tail. A slow integration gives the pair time to build gain before the
+* latch PMOS turn on, which keeps their mismatch small at the 10 mV common
+* mode of the last decisions. 0.42/2 sets about 14 ns at tt.
+xtail  tail   clkc  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -32,12 +33,26 @@ xpair_n4  first_n  inn  tail  vdda  sky130_fd_pr__pfet_01v8_lvt w=8  l=1  ad=2.3
 * Cross-coupled latch
 * ------------------------------------------------------------------------------
 
-* 2 um2 a device, because latch mismatch reaches the input divided by the
-* integration gain. latch_p rises when inp is the lower input.
-xlatch_pp  latch_p  latch_n  first_p  vdda  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
-xlatch_pn  latch_n  latch_p  first_n  vdda  sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
-xlatch_np  latch_p  latch_n  vssa     vssa  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
-xlatch_nn  latch_n  latch_p  vssa     vssa  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
+* Latch PMOS, four 8/0.5 fingers a side. Their threshold mismatch reaches
+* the input divided by the integration gain, which is lowest at the 10 mV
+* common mode, so they carry most of the offset drift. 16 um2 a side, eight
+* times the first cut. L stays at 0.5 um because a longer lvt PMOS turns on
+* later and lets the pair fall into triode first. latch_p rises when inp is
+* the lower input.
+xlatch_pp1  latch_p  latch_n  first_p  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pp2  latch_p  latch_n  first_p  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pp3  latch_p  latch_n  first_p  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pp4  latch_p  latch_n  first_p  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pn1  latch_n  latch_p  first_n  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pn2  latch_n  latch_p  first_n  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pn3  latch_n  latch_p  first_n  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+xlatch_pn4  latch_n  latch_p  first_n  vdda  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=1
+
+* Latch NMOS. They take over only once the signal is large, so their
+* mismatch hardly reaches the input, and a narrow device lets the latch
+* nodes rise further on the PMOS currents before they do.
+xlatch_np  latch_p  latch_n  vssa  vssa  sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
+xlatch_nn  latch_n  latch_p  vssa  vssa  sky130_fd_pr__nfet_01v8  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
 
 * ------------------------------------------------------------------------------
 * Reset to ground and hysteresis clearing
