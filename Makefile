@@ -11,11 +11,25 @@ JOBS    ?= $(shell nproc)
 VIN     ?= 0.35
 CORNER  ?= tt_1v80_27
 
-.PHONY: all cdac typ convert comparator test pytest signoff layout model datasheet clean
+.PHONY: all cdac requirements typ convert comparator crossings test pytest signoff layout model datasheet clean
 
 all: cdac logic
 
 include logic/logic.mk
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+# Installed once for each build folder, so a fresh clone needs nothing but pip
+REQUIREMENTS_STAMP := build/requirements.stamp
+
+requirements: $(REQUIREMENTS_STAMP)
+
+$(REQUIREMENTS_STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p $(@D)
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Generated netlists
@@ -29,27 +43,53 @@ cdac:
 # Simulation
 # ------------------------------------------------------------------------------
 
-typ: all
+typ: all requirements
 	$(SIGNOFF) sim $(CONFIG) converter --corner tt_1v80_27 --out build/typ -j $(JOBS)
 	@grep -h "^code_[0-9] = " build/typ/spec/converter/*/post.log
 
-convert: all
+convert: all requirements
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/convert -j $(JOBS)
 	@grep -h "^decision_ns_[1-8] = \|^code = " build/convert/spec/convert/*/run.log
 
-comparator: all
+comparator: all requirements
 	$(SIGNOFF) sim $(CONFIG) comparator_delay comparator_noise comparator_offset --out build/comparator -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# run by hand and kept out of CI. Every run is made and printed before the
+# target fails on any of them. The offset takes two mismatch samples, the
+# fewest that signoff sim draws.
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSSING_CORNERS := ss_1v62_m20,ff_1v62_85,ss_1v62_m20_rc_low,ff_1v98_m20_rc_high
+
+crossings: all requirements
+	@rm -rf build/crossings; \
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) comparator_delay comparator_noise dac_settling --corner $(CROSSING_CORNERS) \
+		--out build/crossings/blocks -j $(JOBS) || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) comparator_offset --corner $(CROSSING_CORNERS) --samples 2 \
+		--out build/crossings/offset -j $(JOBS) || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) convert --corner $(CROSSING_CORNERS) --at vin=0.35,-0.85 \
+		--out build/crossings/convert -j $(JOBS) || status=1; \
+	for run in build/crossings/*/spec/*/*/; do \
+		echo; echo "$$run"; \
+		cat "$$run"run.log "$$run"post.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: all pytest signoff
+test: requirements all pytest signoff
 
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all requirements
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

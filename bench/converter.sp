@@ -61,7 +61,7 @@ rinn vinn_drive vinn 1k
 .tran 5n 113u
 
 .control
-save v(clk) v(outp) v(outn) v(xdut.xcore.decision_p) v(xdut.xcore.decision_n) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref_source)
+save v(clk) v(outp) v(outn) v(xdut.xcore.decision_p) v(xdut.xcore.decision_n) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref_source) i(vddd)
 run
 
 * Power over whole frames 1 to 10
@@ -69,6 +69,12 @@ meas tran vdda_current avg i(vdda) from=11u to=111u
 meas tran vref_current avg i(vref_source) from=11u to=111u
 let power_uw = -1e6*(vdd_level*vdda_current + vref_level*vref_current)
 print power_uw
+
+* Logic supply over the same frames, left out of the power row. Its buffers
+* charge the reference drivers' gates.
+meas tran vddd_current avg i(vddd) from=11u to=111u
+let logic_power_uw = -1e6*vdd_level*vddd_current
+print logic_power_uw
 
 * Decision hold after each capture edge of frame 1. The latch keeps the
 * decision until one comparator output falls in the next evaluation.

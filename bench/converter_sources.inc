@@ -8,6 +8,7 @@
 * ------------------------------------------------------------------------------
 
 vdda        vdda      0 {vdd}
+vddd        vddd      0 {vdd}
 vref_source vref_drive 0 {vref}
 rref        vref_drive vref 100
 vclock      clk_drive 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
