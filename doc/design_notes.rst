@@ -105,3 +105,41 @@ found nothing. The noise bench gives its saves after each ``reset``, and
 resets once more before ``.noise``, whose vectors the transient's save list
 would hide. ngspice's control language has no ``sum``, so the DAC bench keeps
 a running total.
+
+1.9 Comparator offset at the low common mode
+--------------------------------------------
+
+The last decisions of a conversion are taken with the top plates near
+10 mV, and the first comparator met the offset row only at 0.45 V. Over the
+30 fixed-seed samples of ``comparator_offset`` at tt_1v80_27 on the
+schematic its offset sigma was 3.33 mV at 0.45 V and 5.18 mV at 0.01 V, and
+one sample's offset moved by up to 7.45 mV between the two.
+
+The cause was found by putting 5 mV in series with the gate of one device
+at a time in the nominal offset bench (no mismatch) and reading the offset
+at both common modes. The input pair moves the offset by exactly 5 mV at
+both, and the latch NMOS by less than 0.02 mV. The latch PMOS moved it by
+0.48 mV at 0.45 V and 1.76 mV at 0.01 V. At 0.01 V the tail sits only about
+0.75 V above ground, so the pair falls into triode as its drains rise
+towards the latch PMOS threshold, and the integration gain that divides the
+latch PMOS mismatch drops from about 10 to under 3. The latch PMOS threshold
+mismatch therefore carried most of the offset at the low end and all of the
+drift.
+
+Lengthening the latch PMOS made it worse (L = 2 um gave 12.9 mV for 5 mV at
+0.01 V), because the longer low-threshold device turns on later. Pushing the
+pair into weak inversion with L = 0.5 um made it worse too. Three changes
+helped, each confirmed in the same nominal bench: a weaker tail (0.42/2
+against 1/2), a narrow latch NMOS (1/0.5 against 4/0.5), which lets the
+latch nodes rise further on the PMOS currents, and four 8/0.5 fingers for
+each latch PMOS (16 um2 against 2 um2) at the same length. Together they
+give 0.38 mV and 1.00 mV for 5 mV at the two common modes, and the 16 um2
+devices have about a third of the threshold mismatch.
+
+With these sizes ``signoff sim signoff/fulsar.toml comparator_offset
+--corner tt_1v80_27`` on the schematic gives an offset sigma of 3.30 mV at
+0.45 V and 3.54 mV at 0.01 V over the 30 samples, and a largest drift of
+1.49 mV against the 2.1 mV of the own row. The price is the decision time,
+which ``comparator_delay`` on the schematic puts at 19.5 ns (tt_1v80_27),
+29.2 ns (ss_1v62_m20) and 26.2 ns (ff_1v98_85), against 7.8 to 9.9 ns
+before and the 60 ns limit.
