@@ -4,7 +4,10 @@ fulsar comparator input-referred noise, a .noise estimate
 * Comparator input-referred noise, a .noise estimate
 * ==============================================================================
 
-.include ../circuit/core.spice
+* fulsar/noise_bench.py includes the corner's header and the core netlist,
+* schematic or extracted, and writes in the gm probes of the input pair. It
+* finds the fingers by their connections, because an extracted core
+* renumbers its devices.
 
 .param overdrive = 3.5m
 .param cm        = 0.45
@@ -74,17 +77,18 @@ rthermometer  temperature  0  1meg
 *
 * That leaves out the pair's own thermal noise during the integration, when
 * the pair is saturated, so it is added as 4kT*gamma/(gm*T) referred to the
-* differential input, with gm of one side taken from the transient halfway
-* through the integration and gamma = 1 to stay on the safe side.
+* differential input, with gm of one side (the sum over its fingers) taken
+* from the transient halfway through the integration and gamma = 1 to stay on
+* the safe side.
 .control
 set worst = 0
-foreach level 0.45 0.05
+foreach level 0.45 0.05 0.01
   alterparam cm = $level
   reset
 
   * reset clears the save list, so it is given again for each transient
   save v(xcore.clkc) v(xcore.xcomparator.latch_p) v(xcore.xcomparator.latch_n) v(temperature)
-  save @m.xcore.xcomparator.xpair_p1.msky130_fd_pr__pfet_01v8_lvt[gm]
+  save PAIR_SAVES
   tran 0.02n 600n
   let latch_mean = (v(xcore.xcomparator.latch_p) + v(xcore.xcomparator.latch_n))/2
   let latch_difference = v(xcore.xcomparator.latch_n) - v(xcore.xcomparator.latch_p)
@@ -93,10 +97,10 @@ foreach level 0.45 0.05
   meas tran latch_signal find latch_difference at=regeneration_start
   let integration_time = regeneration_start - evaluation_start
   let halfway = evaluation_start + integration_time/2
-  let finger_gm = @m.xcore.xcomparator.xpair_p1.msky130_fd_pr__pfet_01v8_lvt[gm]
-  meas tran gm_finger find finger_gm at=$&halfway
+  let side_gm = PAIR_GM
+  meas tran gm_side find side_gm at=$&halfway
   meas tran celsius find v(temperature) at=$&halfway
-  let pair_noise_mv = 1e3*sqrt(4*1.380649e-23*(celsius + 273.15)/(4*gm_finger*integration_time))
+  let pair_noise_mv = 1e3*sqrt(4*1.380649e-23*(celsius + 273.15)/(gm_side*integration_time))
   set pair = "$&pair_noise_mv"
   let gain = latch_signal/$&overdrive_level
   let bandwidth = 0.5/integration_time

@@ -143,3 +143,53 @@ With these sizes ``signoff sim signoff/fulsar.toml comparator_offset
 which ``comparator_delay`` on the schematic puts at 19.5 ns (tt_1v80_27),
 29.2 ns (ss_1v62_m20) and 26.2 ns (ff_1v98_85), against 7.8 to 9.9 ns
 before and the 60 ns limit.
+
+1.10 Noise bench on the extracted core
+--------------------------------------
+
+The noise bench read the pair's gm from the device probe
+``@m.xcore.xcomparator.xpair_p1.msky130_fd_pr__pfet_01v8_lvt[gm]``. Once the
+core has its layout key, every bench simulates the extracted netlist, which is
+flat inside the core and renumbers its devices (``X0``, ``X1`` and so on), so
+that probe finds nothing and the noise row can't run. A gm worked out from
+node voltages and the supply current was rejected, because the supply charge
+during the integration also charges the tail node and returns through the
+junctions of the first nodes to the n-well at vdda, so it did not track the
+device's own gm over corners and windows.
+
+``comparator_noise`` is now a command bench. ``fulsar/noise_bench.py`` reads
+the core netlist that signoff gives it, schematic or extracted, and takes as
+fingers of one side every ``pfet_01v8_lvt`` whose gate is on the core's
+``topp`` (``topn`` for the other side) and whose source or drain is on the
+comparator's tail (``xcomparator.tail`` in the schematic,
+``xcomparator_tail`` once extracted). Either diffusion is accepted because
+Magic keeps no order of source and drain, and a device with both diffusions
+on one net is a dummy and is skipped. The bench stops with an error when no
+finger is found or the two sides differ in count. It writes the gm probes of
+all fingers of the ``topp`` side into ``bench/comparator_noise.sp``, sums them
+halfway through the integration, joins the inner node names of a flat core
+(``xcore.xcomparator_latch_p``) and runs ngspice with the corner's header.
+The rest of the method and its labelling as an estimate are unchanged.
+
+Both forms were run on the schematic core, the deck with one finger's gm
+times four and the command bench with the sum over the fingers it found. The
+following table gives the worst common mode at each corner. The deck figures
+come from ``signoff sim signoff/fulsar.toml comparator_noise --corner
+tt_1v80_27,ss_1v62_m20,ff_1v98_85 --out build/n/present -j 2`` before the
+change, and the command bench figures from the same command with
+``--out build/n/command`` after it.
+
+============  ======================  ======================
+corner        deck, one finger x 4    command bench, summed
+============  ======================  ======================
+tt_1v80_27    0.18215 mV              0.18215 mV
+ss_1v62_m20   0.14936 mV              0.14936 mV
+ff_1v98_85    0.23309 mV              0.23309 mV
+============  ======================  ======================
+
+The figures agree exactly because the fingers carry no mismatch at the
+corners. The core had no layout when the change was made, so the finder was
+tried on hand-written flat netlists in the extracted style (``tests/cases``)
+and on a one-off copy of the schematic core flattened in that style, with
+renumbered devices, joined net names and source and drain swapped on about
+half of them. That copy, which is not kept, read 0.18215 mV at tt_1v80_27.
