@@ -11,11 +11,12 @@ JOBS    ?= $(shell nproc)
 VIN     ?= 0.35
 CORNER  ?= tt_1v80_27
 
-.PHONY: all cdac requirements typ convert comparator crossings test pytest signoff layout model datasheet clean
+.PHONY: all cdac requirements typ convert comparator crossings test pytest signoff model datasheet clean
 
-all: cdac logic
+all: cdac logic gds
 
 include logic/logic.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -99,7 +100,7 @@ signoff: all requirements
 # Not built yet
 # ------------------------------------------------------------------------------
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

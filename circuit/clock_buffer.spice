@@ -48,17 +48,4 @@ xnand2_pb  clkc    enable4  vdda    vdda  sky130_fd_pr__pfet_01v8  w=1     l=0.1
 xnand2_na  clkc    resetb   stack2  vssa  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  nf=1
 xnand2_nb  stack2  enable4  vssa    vssa  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  nf=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwire_delay1   delay1   vssa  1f
-cwire_delay2   delay2   vssa  1f
-cwire_enable1  enable1  vssa  1f
-cwire_enable2  enable2  vssa  1f
-cwire_enable3  enable3  vssa  1f
-cwire_enable4  enable4  vssa  1f
-cwire_resetb   resetb   vssa  1f
-cwire_clkc     clkc     vssa  5f
-
 .ends clock_buffer

@@ -11,7 +11,7 @@
 
 * Weak tail. A slow integration gives the pair time to build gain before the
 * latch PMOS turn on, which keeps their mismatch small at the 10 mV common
-* mode of the last decisions. 0.42/2 sets about 14 ns at tt.
+* mode of the last decisions. 0.42/2 gives about 20 ns at tt.
 xtail  tail   clkc  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
 
 * ------------------------------------------------------------------------------
@@ -77,17 +77,5 @@ xout_pp  outp  latch_p  vdda  vdda  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=
 xout_pn  outp  latch_p  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
 xout_np  outn  latch_n  vdda  vdda  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58  nf=1
 xout_nn  outn  latch_n  vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwire_tail     tail     vssa  4f
-cwire_first_p  first_p  vssa  3f
-cwire_first_n  first_n  vssa  3f
-cwire_latch_p  latch_p  vssa  2f
-cwire_latch_n  latch_n  vssa  2f
-cwire_outp     outp     vssa  2f
-cwire_outn     outn     vssa  2f
 
 .ends comparator

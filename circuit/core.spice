@@ -31,16 +31,4 @@ xcomparator  topp  topn  clkc  decision_p  decision_n  vdda  vssa  comparator
 * decision_n falls when topp is the higher input and sets outp
 xlatch  decision_n  decision_p  outp  outn  vdda  vssa  decision_latch
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwire_topp        topp        vssa  15f
-cwire_topn        topn        vssa  15f
-cwire_clkc        clkc        vssa  5f
-cwire_decision_p  decision_p  vssa  3f
-cwire_decision_n  decision_n  vssa  3f
-cwire_outp        outp        vssa  5f
-cwire_outn        outn        vssa  5f
-
 .ends core

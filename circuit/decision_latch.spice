@@ -25,11 +25,4 @@ xreset_pb  qb       q       vdda     vdda  sky130_fd_pr__pfet_01v8  w=0.84  l=0.
 xreset_na  qb       resetb  stack_r  vssa  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  nf=1
 xreset_nb  stack_r  q       vssa     vssa  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  nf=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwire_q   q   vssa  2f
-cwire_qb  qb  vssa  2f
-
 .ends decision_latch

@@ -29,10 +29,4 @@ xswitch_p  in  sampleb  top  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=
 xdummy_n  top  sampleb  top  vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.5   ad=0.145  as=0.145  pd=1.58  ps=1.58  nf=1
 xdummy_p  top  sample   top  vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cwire_sampleb  sampleb  vssa  2f
-
 .ends sampling_switch

@@ -124,3 +124,99 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - The own row ``decision_hold`` (at least 250 ns, a quarter period) on
        the converter bench at every corner. The flow constraint is pending
        with the flow.
+
+2 Findings on the First Landing and the Layout Plan
+===================================================
+
+The converter of the first landing was read as netlists and waveforms, and
+the plan for the layout, the model and the logic was read before that work
+began. Findings A1 to A6 come from the first reading and B1 to B5 from the
+second. B4 and B5 concern the model and the logic, which are not built yet,
+and stand with them in ``signoff/pending``. The following table gives each
+failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The offset bench held the top plates at 0.45 V only, while d0 to d2
+       are decided near 10 mV. There the first comparator's offset sigma was
+       5.18 mV over the CI's 30 samples, against 3.33 mV at 0.45 V.
+     - high
+     - The offset row is held at 0.45 V and 0.01 V. The comparator was
+       resized for the low common mode (design notes, section 1.9), and its
+       sigma is now 3.30 mV and 3.54 mV on the schematic.
+     - comparator_offset_sigma at both common modes, on the extracted core in
+       ``signoff/fulsar.toml`` and on the schematic in
+       ``signoff/fulsar_schematic.toml``.
+   * - A2
+     - The noise bench read the pair's gm from a device probe, which finds
+       nothing in an extracted netlist with renumbered devices.
+     - high
+     - The bench finds the pair fingers by their connections in whatever
+       netlist it is given and probes those (design notes, section 1.10).
+     - comparator_noise on the extracted core at every corner, and its
+       pytest cases on flat and hierarchical netlists.
+   * - A3
+     - On a fresh machine ``make test`` stopped at pytest, and ``make typ``
+       found numpy only by accident.
+     - medium
+     - ``requirements.txt``, installed once for each build folder by
+       ``make requirements``, on which the simulation and test targets
+       depend.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - A4
+     - No bench disturbed the supplies, so the differential design's supply
+       rejection was shown nowhere.
+     - medium
+     - ``converter_ripple`` converts the ten inputs clean and under a 50 mV
+       sine and a 50 mV burst on VDDA and the logic supply together.
+     - The own row converter_ripple over 8 mismatch samples.
+   * - A5
+     - The reference drivers' gates are charged from the logic supply, which
+       the power row leaves out.
+     - low
+     - The converter bench prints ``logic_power_uw`` beside ``power_uw``.
+     - The converter bench at every corner, with both figures in the README.
+   * - A6
+     - One sample's offset changed by up to 7.45 mV between 0.45 V and
+       0.01 V, enough for a missing code, while the SNDR hardly moves.
+     - high
+     - The latch PMOS, which carried the change, were made four times wider
+       at the same length, with a weaker tail and a narrow latch NMOS. The
+       largest change is now 1.49 mV on the schematic.
+     - The own row comparator_offset_drift (every one of 30 samples within
+       2.1 mV) in both configurations. The model's DNL row is pending.
+   * - B1
+     - Once the core is drawn, a fault that patches only the schematic no
+       longer reaches the simulated netlist, and a fault build that runs
+       the sign-off fails instead of being caught.
+     - high
+     - ``make gds`` runs only the Magic scripts and is the build of every
+       fault that touches the layout. ``tail_length`` patches the schematic
+       and the layout script alike.
+     - The faults tail_length (comparator_delay on the extracted core) and
+       pair_gate (lvs of ``signoff/core.toml``).
+   * - B2
+     - The offset, noise and delay benches stopped at 0.05 V, while d0 to d2
+       set most code transitions at 8 to 18 mV.
+     - high
+     - Folded into A1. The delay and noise benches add 0.01 V and print the
+       worst common mode. The model's fit down to 0.01 V is pending with the
+       model.
+     - comparator_offset_sigma, comparator_noise and comparator_delay at
+       0.01 V.
+   * - B3
+     - Without mismatch both halves are identical, so a ripple figure reads
+       zero whatever the circuit's sensitivity.
+     - medium
+     - The ripple row is judged over 8 mismatch samples, and its figure adds
+       the change of the final top-plate residue to the code change, so it
+       resolves well below 0.1 LSB.
+     - The own row converter_ripple.
