@@ -193,3 +193,44 @@ tried on hand-written flat netlists in the extracted style (``tests/cases``)
 and on a one-off copy of the schematic core flattened in that style, with
 renumbered devices, joined net names and source and drain swapped on about
 half of them. That copy, which is not kept, read 0.18215 mV at tt_1v80_27.
+
+2 Corner Crossings
+==================
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges, on the extracted core with the schematic array and
+drivers, by ``make crossings`` (configuration
+``signoff/crossings/crossings.toml``). The corners are ss_1v62_m20 (slow and
+cold, passives high), ff_1v62_85 (fast and hot at low supply, passives low),
+ss_1v62_m20_rc_low (slow transistors against low passives) and
+ff_1v98_m20_rc_high (fast transistors against high passives, with the
+strongest drivers on the largest banks). The following table gives the
+figures of that run. The offset was run with two mismatch samples, the
+fewest that ``signoff sim`` draws, and the convert bench at vin = 0.35 V and
+-0.85 V.
+
+======================  ========  ========  ===========  ===============  ===========  ==============
+corner                  delay     noise     settling     offset, 0.45 V   largest      codes, slowest
+                        (ns)      (mV rms)  error (LSB)  and 0.01 V (mV)  drift (mV)   decision (ns)
+======================  ========  ========  ===========  ===============  ===========  ==============
+ss_1v62_m20             37.3      0.120     4.0e-5       1.32 1.32 /      0.70         178, 5 / 31.8
+                                                         0.62 1.39
+ff_1v62_85              35.5      0.197     2.9e-4       0.94 1.23 /      1.28         178, 5 / 35.1
+                                                         -0.34 1.35
+ss_1v62_m20_rc_low      37.3      0.120     5.2e-5       1.32 1.32 /      0.70         178, 5 / 30.9
+                                                         0.62 1.39
+ff_1v98_m20_rc_high     15.5      0.138     5.0e-5       1.25 1.33 /      0.73         178, 5 / 14.8
+                                                         0.52 1.45
+======================  ========  ========  ===========  ===============  ===========  ==============
+
+Every block works at every crossing, and every figure is within its row.
+The codes 178 and 5 are those of the typical corner, and the largest DAC
+undershoot is 2.4 uV (ff_1v62_85). Two results are written down as they
+came. First, ``signoff sim`` did not judge the offset sigma, because its
+two samples gave exactly the same offset at 0.45 V at ss_1v62_m20 (1.32 mV).
+The same two seeds give 1.20 mV and 1.27 mV at tt_1v80_27, so they draw
+nearly the same pair mismatch, and the bisection's 10 uV steps put both on
+one value. The 0.01 V searches of the same runs differ (0.62 mV and
+1.39 mV), which shows that the mismatch acts there. Second, the crossing
+make target exits non-zero for that reason alone. Nothing needed mending,
+so no crossing was added as a row.
