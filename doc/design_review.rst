@@ -90,7 +90,8 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - medium
      - A further configuration keeps the core on its schematic with its own
        offset row.
-     - Not built yet: pending until the core is drawn.
+     - ``signoff/fulsar_schematic.toml``, which keeps the core on its
+       schematic and holds the offset sigma to 5 mV at 0.45 V and 0.01 V.
    * - S1
      - The model has no charge injection, droop or signal-dependent tracking.
        A third-order switch error of 1 LSB peak at ff_1v98_85 takes the real

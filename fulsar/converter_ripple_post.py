@@ -3,9 +3,7 @@
 # Input-referred change under supply disturbance
 # ==============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 from fulsar import linearity, spicelog
 
@@ -74,15 +72,7 @@ def measure(text):
 
 
 def main():
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        figures = measure(log.read_text())
-    except (OSError, spicelog.LogError, linearity.LinearityError, RippleError) as error:
-        print(f"converter ripple post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return spicelog.post(measure, "converter ripple post", (linearity.LinearityError, RippleError))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,10 @@
 # ==============================================================================
 
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
@@ -44,3 +47,16 @@ def read(text, names, end_mark):
             raise LogError(f"the figure {name} is not finite")
         values[name] = numbers[0]
     return values
+
+
+def post(measure, name, errors=()):
+    """Print the figures that measure takes from the run log in $SIGNOFF_DIR; the exit status."""
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        figures = measure(log.read_text())
+    except (OSError, LogError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    return 0

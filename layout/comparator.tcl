@@ -110,17 +110,7 @@ proc draw {} {
 
     rect nwell    0    $nwell_bottom            $width                 $height
 
-    rect psubdiff 0.2  0.13                     [expr {$width - 0.2}]  0.44
-    rect psc      0.4  0.185                    [expr {$width - 0.4}]  0.355
-    rect locali   0.32 0.185                    [expr {$width - 0.32}] 0.355
-    rect metal1   0    0                        $width                 0.6
-    rect mcon     0.4  0.185                    [expr {$width - 0.4}]  0.355
-
-    rect nsubdiff 0.2  [expr {$height - 0.52}]  [expr {$width - 0.2}]  [expr {$height - 0.18}]
-    rect nsc      0.4  [expr {$height - 0.435}] [expr {$width - 0.4}]  [expr {$height - 0.265}]
-    rect locali   0.32 [expr {$height - 0.435}] [expr {$width - 0.32}] [expr {$height - 0.265}]
-    rect metal1   0    [expr {$height - 0.6}]   $width                 $height
-    rect mcon     0.4  [expr {$height - 0.435}] [expr {$width - 0.4}]  [expr {$height - 0.265}]
+    rails $width $height
 
     # vdda down both sides of the well, tapped along their length
     set side_bottom [expr {$nwell_bottom + 0.2}]

@@ -4,7 +4,7 @@
 # ==============================================================================
 
 namespace eval primitives {
-    namespace export um rect device mcon via1 pin pad extent
+    namespace export um rect device mcon via1 rails pin pad extent
     variable ports
 }
 
@@ -45,6 +45,23 @@ proc primitives::via1 {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+
+# Tap rows under both rails across the whole block, vssa on met1 at the
+# bottom edge and vdda at the top
+proc primitives::rails {width height} {
+    rect psubdiff 0.2  0.13                     [expr {$width - 0.2}]  0.44
+    rect psc      0.4  0.185                    [expr {$width - 0.4}]  0.355
+    rect locali   0.32 0.185                    [expr {$width - 0.32}] 0.355
+    rect metal1   0    0                        $width                 0.6
+    rect mcon     0.4  0.185                    [expr {$width - 0.4}]  0.355
+
+    rect nsubdiff 0.2  [expr {$height - 0.52}]  [expr {$width - 0.2}]  [expr {$height - 0.18}]
+    rect nsc      0.4  [expr {$height - 0.435}] [expr {$width - 0.4}]  [expr {$height - 0.265}]
+    rect locali   0.32 [expr {$height - 0.435}] [expr {$width - 0.32}] [expr {$height - 0.265}]
+    rect metal1   0    [expr {$height - 0.6}]   $width                 $height
+    rect mcon     0.4  [expr {$height - 0.435}] [expr {$width - 0.4}]  [expr {$height - 0.265}]
+}
+
 
 # Signal pads are at least 0.4 um square, so a via2 can land on them. Each
 # pad is kept by block and name for the level that wires the blocks.

@@ -25,54 +25,90 @@ logic (sar_control.sv): clk, rst_n, comp ──► sample, en, dacp[6:0], dacn[6
 
 ## 1 Results
 
-The following table gives each row of the specification as measured by
-`signoff run signoff/fulsar.toml`. Every transistor figure is from the
-schematic (the core is not drawn yet), with the blocks as transistors and the
-logic in d_cosim. Open items are listed in `signoff/pending`, which CI prints.
+The core (comparator, clock buffer, decision latch and both sampling
+switches) is drawn in Magic and extracted, and `signoff/fulsar.toml` puts the
+extracted core back into every bench. The capacitor arrays and the reference
+drivers stay on their schematics with estimated wire loads, the kit's buffers
+and inverters around the core come from the kit's own layout, and the logic
+runs in d_cosim. The following table gives each transistor row. The extracted
+figures come from the CI run of `signoff run signoff/fulsar.toml` and
+`signoff run signoff/fulsar_schematic.toml` (RUN_NAME), and the schematic
+figures beside them from `signoff sim signoff/fulsar.toml converter
+comparator_delay comparator_noise --schematic --samples 0` at the three
+corners, with the drawn blocks' schematics, which carry no wire loads.
 
-| row | limit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 | netlist |
+| row | limit | netlist | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| code error after best-fit gain and offset, ten DC inputs | 1 LSB typical, 1.5 LSB every corner | 0.384 LSB | 0.384 LSB | 0.405 LSB | schematic |
-| the same for an ideal quantiser at the fitted gain and offset | (reference) | 0.384 LSB | 0.384 LSB | 0.405 LSB | schematic |
-| fitted gain | 0.9 to 1.1 code/LSB | 1.010 | 1.010 | 1.016 | schematic |
-| analog supply plus reference power at 100 kS/s | 10 uW, typical | 1.76 uW | | | schematic |
-| comparator decision time at 3.5 mV overdrive | 60 ns | 7.84 ns | 9.86 ns | 9.58 ns | schematic |
-| comparator input-referred noise (.noise estimate, see below) | 0.8 mV rms | 0.217 mV | 0.173 mV | 0.287 mV | schematic |
-| comparator offset sigma, untrimmed, 30 fixed-seed samples | 5 mV, typical | 3.33 mV | | | schematic |
-| decision hold after the logic's capture edge (own row) | 250 ns | 505 ns | 506 ns | 507 ns | schematic |
-| SNDR on the model | 47 dB at the worst corner | not built | | | model |
-| model against transistor codes | 1 LSB | not built | | | model |
+| code error after best-fit gain and offset, ten DC inputs | 1 LSB typical, 1.5 LSB every corner | extracted core | E_ERR_TT | E_ERR_SS | E_ERR_FF |
+| | | schematic | 0.384 LSB | 0.384 LSB | 0.384 LSB |
+| analog supply plus reference power at 100 kS/s | 10 uW, typical | extracted core | E_PWR | | |
+| | | schematic | 2.29 uW | | |
+| comparator decision time at 3.5 mV overdrive | 60 ns | extracted core | E_DL_TT | E_DL_SS | E_DL_FF |
+| | | schematic | 18.1 ns | 26.5 ns | 25.1 ns |
+| comparator input-referred noise, a .noise estimate | 0.8 mV rms | extracted core | E_NS_TT | E_NS_SS | E_NS_FF |
+| | | schematic | 0.191 mV | 0.157 mV | 0.245 mV |
+| comparator offset sigma, untrimmed, 30 samples, at 0.45 V and 0.01 V | 5 mV, typical | extracted core | E_OFF | | |
+| | | schematic | S_OFF | | |
+| offset drift from 0.45 V to 0.01 V, every one of 30 samples (own row) | 2.1 mV | extracted core | E_DRIFT | | |
+| | | schematic | S_DRIFT | | |
+| code error under mismatch, every one of 8 samples (own row) | 1 LSB | extracted core | E_MM | | |
+| largest input-referred change under supply ripple, 8 samples (own row) | 0.5 LSB | extracted core | E_RIP | | |
+| decision hold after the logic's capture edge (own row) | 250 ns | extracted core | E_HOLD_TT | E_HOLD_SS | E_HOLD_FF |
+| decision time of the core alone (`signoff/core.toml`, own row) | 60 ns | layout | C_DL_TT | C_DL_SS | C_DL_FF |
+| SNDR on the model | 47 dB at the worst corner | model | not built | | |
+| model against transistor codes | 1 LSB | model | not built | | |
 
-All figures come from one CI run of `signoff run signoff/fulsar.toml` (SIGNOFF
-OPEN, every failure being a part that is not built yet). The ten codes read
-12, 37, 63, 89, 115, 140, 166, 192, 218 and 243 at tt_1v80_27 for inputs at the
-centres of codes 13 to 242, and the code error equals that of an ideal
-quantiser at the fitted gain at every corner. The gain above 1 is the
-top-plate parasitic, 1.0 % to 1.6 % of the array. The converter runs with no
-mismatch, and the mismatch run covers the comparator offset only.
+The ten codes read CODES at tt_1v80_27 for inputs at the centres of codes 13
+to 242, and the code error equals that of an ideal quantiser at the fitted
+gain and offset at every corner. The fitted gain lies just above 1 because of
+the top-plate parasitic. The logic supply, which charges the reference
+drivers' gates, draws a further LOGIC_PWR at tt_1v80_27
+(`logic_power_uw` of the converter bench), which the power row does not
+count.
+
+The ripple bench converts the ten inputs clean and then with a 50 mV sine at
+113 kHz and a 50 mV droop burst on VDDA and the logic supply together, and
+the figure is the change of the code plus the final top-plate residue. It
+shows that supply noise reaches the code only through mismatch, and very
+weakly. It does not disturb the reference, because the codes are ratiometric
+to it, and it can't see a comparator decision that moves, because the
+residue makes up for any decision but the last.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It is the latch output noise from `.noise` at the balanced
 regeneration-phase bias point, band-limited to 1/(2T) by the integration time
 T measured in a transient and referred to the input by the integration gain
 that transient shows, plus the input pair's thermal noise during the
-integration, 4kT/(gm·T), with gm taken from the same transient. The pair term
-dominates. The worse of a 0.45 V and a 0.05 V common mode is given.
+integration, 4kT/(gm·T). gm is the sum over one side's input fingers, which
+the bench finds by their connections in the netlist it is given, so the same
+bench runs on the schematic and on the extracted core. The worst of the
+0.45 V, 0.05 V and 0.01 V common modes is given.
+
+The drawn core measures 43.6 um by 55.8 um (2433 um2). The input pair is
+common-centroid (ABBA over BAAB, with dummies at the row ends), and both
+halves of the comparator and both sampling switches are mirror images.
+
+![Layout of the drawn core](doc/core_layout.png)
 
 ## 2 Set-up
 
 The EDA tools and the SKY130 PDK (under `PDK_ROOT`) must be installed, with
-Python 3 and pytest.
+Python 3 and pip. The Python packages of `requirements.txt` are installed by
+the make targets that need them.
 
 | command | what it does |
 |---|---|
 | `make typ` | runs the whole converter on transistors at 27 °C and 1.8 V and prints the codes for ten DC inputs |
 | `make convert VIN=0.35 CORNER=ss_1v62_m20` | runs one conversion and prints the code and each comparator decision time |
 | `make comparator` | runs the noise, offset and delay benches |
+| `make gds` | builds the core's layout from the Magic scripts into `build/layout/` |
+| `make layout` | builds the layout, then runs DRC, LVS, extraction and the core's own row (`signoff run signoff/core.toml`) |
+| `make render` | draws `doc/core_layout.png` from the layout (needs `PYTHON_EXE` with the klayout module) |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make test` | builds everything from source, then runs pytest and `signoff run` on each configuration in `signoff/` |
 
-`make layout`, `make model SNDR=1` and `make datasheet` are not built yet and
-stop with an error.
+`make model SNDR=1` and `make datasheet` are not built yet and stop with an
+error.
 
 ## 3 Sign-off
 
@@ -80,7 +116,14 @@ The project needs `signoff`, the sign-off tool installed on this machine
 (`signoff help`). It runs the benches at the typical, slow and fast corners and
 a fixed-seed mismatch run, and holds each figure to the specification. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending`.
+that failed stands in `signoff/pending`. The configurations are given in the
+following table.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/fulsar.toml` | models | every row of the specification, with the extracted core, and the faults tail_length (through the layout build) |
+| `signoff/fulsar_schematic.toml` | models | the offset sigma and drift with the core on its schematic |
+| `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its decision time, and the fault pair_gate |
 
 ## 4 Files
 
@@ -89,8 +132,10 @@ The project is laid out as in the following table.
 | path | contents |
 |---|---|
 | `circuit/` | one block a file: comparator, clock buffer, decision latch, sampling switch, core, cdac (typed out by `cdac.py`), reference driver and the top level `fulsar.spice` |
+| `layout/` | one Magic Tcl file a drawn block, shared drawing primitives, `core.tcl`, the build driver `blocks.tcl`, `layout.mk` and `render.py` |
 | `logic/` | `sar_control.sv`, the one-vector d_cosim shell and its Verilator build |
 | `bench/` | plain ngspice decks and their includes |
-| `fulsar/` | Python measurements (log reading and linearity), with pytest tests in `tests/` |
-| `signoff/` | configuration, the copied limits and the open items |
-| `doc/` | design review findings and design notes |
+| `fulsar/` | Python measurements (log reading, linearity, ripple, the noise bench's pair finder), with pytest tests in `tests/` |
+| `signoff/` | configurations, the copied limits, the open items and the crossing configuration |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review findings, design notes and the layout picture |
