@@ -30,39 +30,45 @@ switches) is drawn in Magic and extracted, and `signoff/fulsar.toml` puts the
 extracted core back into every bench. The capacitor arrays and the reference
 drivers stay on their schematics with estimated wire loads, the kit's buffers
 and inverters around the core come from the kit's own layout, and the logic
-runs in d_cosim. The following table gives each transistor row. The extracted
-figures come from the CI run of `signoff run signoff/fulsar.toml` and
-`signoff run signoff/fulsar_schematic.toml` (RUN_NAME), and the schematic
-figures beside them from `signoff sim signoff/fulsar.toml converter
-comparator_delay comparator_noise --schematic --samples 0` at the three
-corners, with the drawn blocks' schematics, which carry no wire loads.
+runs in d_cosim. signoff's own tables label the converter rows "schematic",
+because the arrays and drivers are, and the comparator rows "configured".
+
+The following table gives each transistor row. The extracted figures come
+from the `.ci/run` of commit a5af737 on a clean clone (`signoff run` on
+`signoff/fulsar.toml`, SIGNOFF OPEN with only the model and logic rows open,
+and on `signoff/fulsar_schematic.toml` and `signoff/core.toml`, both SIGNOFF
+PASS). The schematic figures beside them come from `signoff sim
+signoff/fulsar.toml converter comparator_delay comparator_noise --schematic
+--samples 0` at the three corners, with the drawn blocks' schematics, which
+carry no wire loads.
 
 | row | limit | netlist | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| code error after best-fit gain and offset, ten DC inputs | 1 LSB typical, 1.5 LSB every corner | extracted core | E_ERR_TT | E_ERR_SS | E_ERR_FF |
+| code error after best-fit gain and offset, ten DC inputs | 1 LSB typical, 1.5 LSB every corner | extracted core | 0.384 LSB | 0.384 LSB | 0.405 LSB |
 | | | schematic | 0.384 LSB | 0.384 LSB | 0.384 LSB |
-| analog supply plus reference power at 100 kS/s | 10 uW, typical | extracted core | E_PWR | | |
+| analog supply plus reference power at 100 kS/s | 10 uW, typical | extracted core | 2.58 uW | | |
 | | | schematic | 2.29 uW | | |
-| comparator decision time at 3.5 mV overdrive | 60 ns | extracted core | E_DL_TT | E_DL_SS | E_DL_FF |
+| comparator decision time at 3.5 mV overdrive | 60 ns | extracted core | 23.9 ns | 37.3 ns | 29.9 ns |
 | | | schematic | 18.1 ns | 26.5 ns | 25.1 ns |
-| comparator input-referred noise, a .noise estimate | 0.8 mV rms | extracted core | E_NS_TT | E_NS_SS | E_NS_FF |
+| comparator input-referred noise, a .noise estimate | 0.8 mV rms | extracted core | 0.152 mV | 0.120 mV | 0.196 mV |
 | | | schematic | 0.191 mV | 0.157 mV | 0.245 mV |
-| comparator offset sigma, untrimmed, 30 samples, at 0.45 V and 0.01 V | 5 mV, typical | extracted core | E_OFF | | |
-| | | schematic | S_OFF | | |
-| offset drift from 0.45 V to 0.01 V, every one of 30 samples (own row) | 2.1 mV | extracted core | E_DRIFT | | |
-| | | schematic | S_DRIFT | | |
-| code error under mismatch, every one of 8 samples (own row) | 1 LSB | extracted core | E_MM | | |
-| largest input-referred change under supply ripple, 8 samples (own row) | 0.5 LSB | extracted core | E_RIP | | |
-| decision hold after the logic's capture edge (own row) | 250 ns | extracted core | E_HOLD_TT | E_HOLD_SS | E_HOLD_FF |
-| decision time of the core alone (`signoff/core.toml`, own row) | 60 ns | layout | C_DL_TT | C_DL_SS | C_DL_FF |
+| comparator offset sigma, untrimmed, 30 samples, at 0.45 V and 0.01 V | 5 mV, typical | extracted core | 2.34 mV, 2.38 mV | | |
+| | | schematic | 3.30 mV, 3.54 mV | | |
+| offset drift from 0.45 V to 0.01 V, every one of 30 samples (own row) | 2.1 mV | extracted core | 1.26 mV | | |
+| | | schematic | 1.53 mV | | |
+| code error under mismatch, every one of 8 samples (own row) | 1 LSB | extracted core | 0.488 LSB | | |
+| largest input-referred change under supply ripple, 8 samples (own row) | 0.5 LSB | extracted core | 0.0056 LSB | | |
+| decision hold after the logic's capture edge (own row) | 250 ns | extracted core | 516 ns | 519 ns | 523 ns |
+| decision time of the core alone (`signoff/core.toml`, own row) | 60 ns | layout | 23.9 ns | 37.3 ns | 29.9 ns |
 | SNDR on the model | 47 dB at the worst corner | model | not built | | |
 | model against transistor codes | 1 LSB | model | not built | | |
 
-The ten codes read CODES at tt_1v80_27 for inputs at the centres of codes 13
+The ten codes read 12, 37, 63, 89, 115, 140, 166, 192, 218 and 243 at tt_1v80_27 for inputs at the centres of codes 13
 to 242, and the code error equals that of an ideal quantiser at the fitted
-gain and offset at every corner. The fitted gain lies just above 1 because of
-the top-plate parasitic. The logic supply, which charges the reference
-drivers' gates, draws a further LOGIC_PWR at tt_1v80_27
+gain and offset at every corner. The fitted gain (1.010 at tt_1v80_27 and
+ss_1v62_m20, 1.016 at ff_1v98_85) lies just above 1 because of the top-plate
+parasitic. The logic supply, which charges the reference
+drivers' gates, draws a further 0.125 uW at tt_1v80_27
 (`logic_power_uw` of the converter bench), which the power row does not
 count.
 
