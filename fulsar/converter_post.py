@@ -18,8 +18,6 @@ def measure(text):
     pairs = sorted((values[f"input_lsb_{frame}"], values[f"frame_code_{frame}"]) for frame in range(FRAMES))
     inputs = [pair[0] for pair in pairs]
     codes = [pair[1] for pair in pairs]
-    if any(code != int(code) or not 0 <= code < 256 for code in codes):
-        raise linearity.LinearityError(f"a frame code is not an 8-bit integer: {codes}")
     result = linearity.fit(inputs, codes)
     figures = {f"code_{index}": int(code) for index, code in enumerate(codes)}
     figures |= {"code_error_lsb": result.code_error_lsb, "ideal_error_lsb": result.ideal_error_lsb, "gain": result.gain}

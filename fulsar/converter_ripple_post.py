@@ -55,8 +55,6 @@ def measure(text):
     # A dead converter gives equal halves and no change, so each half must convert
     fits = {}
     for half in halves:
-        if any(code != int(code) or not 0 <= code < 256 for code in codes[half]):
-            raise RippleError(f"a {half} code is not an 8-bit integer: {codes[half]}")
         fits[half] = linearity.fit(inputs, codes[half])
         for index, residue in enumerate(residues[half]):
             if abs(residue) > RESIDUE_LIMIT:

@@ -40,6 +40,8 @@ def fit(inputs_lsb, codes, bits=8):
     codes = np.asarray(codes, float)
     if inputs.shape != codes.shape or inputs.size < 3:
         raise LinearityError("the fit needs at least three inputs, each with one code")
+    if np.any((codes != np.floor(codes)) | (codes < 0) | (codes >= 2 ** bits)):
+        raise LinearityError(f"a code is not an integer from 0 to {2 ** bits - 1}: {codes.tolist()}")
 
     # Sort by input first, because the bench applies the inputs in alternating order
     order = np.argsort(inputs)
