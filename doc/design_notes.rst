@@ -144,6 +144,14 @@ which ``comparator_delay`` on the schematic puts at 19.5 ns (tt_1v80_27),
 29.2 ns (ss_1v62_m20) and 26.2 ns (ff_1v98_85), against 7.8 to 9.9 ns
 before and the 60 ns limit.
 
+These figures were taken while the schematics still carried their estimated
+wire loads. Once the core was drawn those loads were removed, and the CI run
+of ``.ci/run`` reads an offset sigma of 3.30 mV and 3.54 mV and a largest
+drift of 1.53 mV on the schematic, and 2.34 mV, 2.38 mV and 1.26 mV on the
+extracted core. The extracted decision time is 23.9 ns, 37.3 ns and 29.9 ns,
+longer than the schematic's because the extracted first nodes carry about
+25.6 fF of wiring each.
+
 1.10 Noise bench on the extracted core
 --------------------------------------
 

@@ -151,8 +151,9 @@ failing case, its severity, the fix and the test or run that covers it.
        5.18 mV over the CI's 30 samples, against 3.33 mV at 0.45 V.
      - high
      - The offset row is held at 0.45 V and 0.01 V. The comparator was
-       resized for the low common mode (design notes, section 1.9), and its
-       sigma is now 3.30 mV and 3.54 mV on the schematic.
+       resized for the low common mode (design notes, section 1.9). In the
+       CI run its sigma is 3.30 mV and 3.54 mV on the schematic and 2.34 mV
+       and 2.38 mV on the extracted core.
      - comparator_offset_sigma at both common modes, on the extracted core in
        ``signoff/fulsar.toml`` and on the schematic in
        ``signoff/fulsar_schematic.toml``.
@@ -190,8 +191,9 @@ failing case, its severity, the fix and the test or run that covers it.
        0.01 V, enough for a missing code, while the SNDR hardly moves.
      - high
      - The latch PMOS, which carried the change, were made four times wider
-       at the same length, with a weaker tail and a narrow latch NMOS. The
-       largest change is now 1.49 mV on the schematic.
+       at the same length, with a weaker tail and a narrow latch NMOS. In
+       the CI run of ``.ci/run`` the largest change is 1.53 mV on the
+       schematic and 1.26 mV on the extracted core.
      - The own row comparator_offset_drift (every one of 30 samples within
        2.1 mV) in both configurations. The model's DNL row is pending.
    * - B1
