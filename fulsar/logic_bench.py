@@ -1,0 +1,116 @@
+# ==============================================================================
+# logic_bench.py
+# Icarus runs of the conversion control and its reset
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parent.parent
+CONTROL   = "logic/sar_control.sv"
+MODEL     = "model/fulsar_model.sv"
+TESTBENCH = "model/logic_testbench.sv"
+RESET     = "model/reset_test.sv"
+
+FRAME_CHECKS = ("sample_phase", "enable", "decisions", "banks", "release", "eoc", "code", "reset", "frames")
+
+# Build name: top module, parameter folder, sources
+BUILDS = {
+    "ideal": ("logic_testbench", "model/ideal", (MODEL, CONTROL, TESTBENCH)),
+    "rough": ("logic_testbench", "tests/cases/model_parameters_rough", (MODEL, CONTROL, TESTBENCH)),
+    "reset": ("reset_test", None, (RESET, CONTROL)),
+}
+
+# Run name: build, plusarg, summary lines, end figure
+RUNS = {
+    "directed":    ("ideal", "+run=directed", FRAME_CHECKS + ("ideal",), "failures"),
+    "random":      ("rough", "+run=random", FRAME_CHECKS, "failures"),
+    "reset":       ("rough", "+run=reset", FRAME_CHECKS, "failures"),
+    "reset_held":  ("reset", "+reset=held", ("outputs",), "unknown_outputs"),
+    "reset_pulse": ("reset", "+reset=pulse", ("outputs",), "unknown_outputs"),
+}
+
+SUMMARY = re.compile(r"^check (\w+) +run +(\d+) failed +(\d+)$")
+
+
+class BenchError(Exception):
+    """A run can't give its figure."""
+
+
+def read_log(text, checks, end):
+    """Each summary line of a run's log as {check: (run, failed)}, and its end figure."""
+    summary = {}
+    for line in text.splitlines():
+        if not line.startswith("check"):
+            continue
+        match = SUMMARY.match(line)
+        if not match:
+            raise BenchError(f"unparsed summary line: {line!r}")
+        name, run, failed = match[1], int(match[2]), int(match[3])
+        if name in summary:
+            raise BenchError(f"the check {name} is summed up twice")
+        if run == 0:
+            raise BenchError(f"the check {name} never ran")
+        if failed > run:
+            raise BenchError(f"the check {name} failed {failed} times in {run} runs")
+        summary[name] = run, failed
+
+    ends = [line for line in text.splitlines() if line.startswith(f"{end} =")]
+    if not ends:
+        raise BenchError(f"the log has no '{end} = ' line, so the run was cut short")
+    if len(ends) > 1:
+        raise BenchError(f"the log has {len(ends)} '{end} = ' lines")
+    match = re.match(rf"^{end} = (\d+)$", ends[0])
+    if not match:
+        raise BenchError(f"unparsed end line: {ends[0]!r}")
+
+    if set(summary) != set(checks):
+        missing = sorted(set(checks) - set(summary))
+        extra = sorted(set(summary) - set(checks))
+        raise BenchError(f"the summary lacks {missing} or has unknown checks {extra}")
+    total = int(match[1])
+    if total != sum(failed for _, failed in summary.values()):
+        raise BenchError(f"{end} = {total} is not the sum of the failed checks")
+    return summary, total
+
+
+def run(command, log):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise BenchError(f"{command[0]} exited with {result.returncode} (log {log}): {' / '.join(tail)}")
+    return result.stdout
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench" / "run").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    totals = {"failures": 0, "unknown_outputs": 0}
+    try:
+        for name, (top, parameters, sources) in BUILDS.items():
+            include = ["-I", parameters] if parameters else []
+            run(["iverilog", "-g2012", *include, "-s", top, "-o", str(folder / f"{name}.vvp"), *sources],
+                folder / f"{name}_compile.log")
+
+        for name, (build, plusarg, checks, end) in RUNS.items():
+            log = folder / f"{name}.log"
+            output = run(["vvp", "-n", str(folder / f"{build}.vvp"), plusarg], log)
+            summary, total = read_log(output, checks, end)
+            for check, (count, failed) in summary.items():
+                print(f"{name:<12} {check:<13} {count:>6} run {failed:>6} failed")
+            totals[end] += total
+    except (OSError, BenchError) as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in totals.items():
+        print(f"{figure} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
