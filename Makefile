@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 VIN     ?= 0.35
 CORNER  ?= tt_1v80_27
 
-.PHONY: all cdac requirements typ convert comparator crossings test pytest signoff model datasheet clean
+.PHONY: all cdac requirements typ convert comparator model crossings test pytest signoff datasheet clean
 
 all: cdac logic gds
 
@@ -55,6 +55,18 @@ convert: all requirements
 comparator: all requirements
 	$(SIGNOFF) sim $(CONFIG) comparator_delay comparator_noise comparator_offset --out build/comparator -j $(JOBS)
 
+# The model bench at tt_1v80_27 without mismatch: the fit from the block runs,
+# the sine, the code-density ramp and the agreement with the transistors.
+# SNDR=1 prints the tone's figures and the spectrum plot's path.
+MODEL_RUN := build/model/spec/model/tt_1v80_27
+
+model: all requirements
+	$(SIGNOFF) sim $(CONFIG) model --corner tt_1v80_27 --samples 0 --out build/model -j $(JOBS)
+ifeq ($(SNDR),1)
+	@grep -h "^sndr_db = \|^sfdr_db = \|^enob_bits = " $(MODEL_RUN)/command.log
+	@echo "spectrum: $(MODEL_RUN)/spectrum.png"
+endif
+
 # ------------------------------------------------------------------------------
 # Corner crossings
 # ------------------------------------------------------------------------------
@@ -97,12 +109,12 @@ signoff: all requirements
 	done
 
 # ------------------------------------------------------------------------------
-# Not built yet
+# Datasheet
 # ------------------------------------------------------------------------------
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# Written from the last sign-off run in build/signoff/, so make test comes first
+datasheet: requirements
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

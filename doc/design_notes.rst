@@ -202,6 +202,39 @@ and on a one-off copy of the schematic core flattened in that style, with
 renumbered devices, joined net names and source and drain swapped on about
 half of them. That copy, which is not kept, read 0.18215 mV at tt_1v80_27.
 
+1.11 Model testbench in Icarus
+------------------------------
+
+The first testbench of the model chose its record (sine, ramp or DC inputs)
+by comparing a string plusarg inside a function, and Icarus 13 compares
+string variables there wrongly ("Net arg not a signal" at run time). Every
+record then ran the sine, and the ten DC inputs came back as sine codes. The
+record is now chosen by plusargs that are only tested for (``+sine``,
+``+ramp``, ``+inputs=FILE``), and the testbench stops with ``$fatal`` on a
+missing one. Icarus 13 also has no unpacked array parameters, so the model
+takes its fitted parameters as plain assignments in a task, from a
+``model_parameters.svh`` that the fit writes into its run folder.
+
+The model first took the slope at the sampling instant from the last two
+changes of its inputs. An input that stays put makes no event, so with DC
+inputs the slope came from the step at the start of the frame, and each code
+read 5 LSB high. The model now records the input at each falling clock edge
+while the switches track and takes the slope over that half period.
+
+1.12 Transistor run without its logic
+-------------------------------------
+
+The model bench composes its own decks from the bench's templates, the
+corner's header and the netlist. Its first transistor converter run kept
+``$ROOT`` in the included ``bench/logic.inc``, because only the template
+itself was rewritten, so d_cosim could not load the control. ngspice printed
+"d_cosim failed to load simulation binary", ran on with every logic output
+at zero and exited 0, and the log held ten codes of 0. The composer now
+writes every include of the project into the deck with ``$ROOT`` replaced
+(the cells' own schematics are dropped, because the netlist carries them,
+extracted where drawn), and the log reader counts a failed shared-library
+load as an error.
+
 2 Corner Crossings
 ==================
 

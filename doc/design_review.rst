@@ -33,13 +33,17 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - high
      - The model takes its weights by stepping each DAC bit through the whole
        top level (drivers, both DAC halves, core in reset) at each corner.
-     - Not built yet: model_agreement and its pytest case are pending.
+     - model_agreement at every corner (the model bench runs the converter
+       bench on transistors beside the model), and the pytest case in which
+       a known 3 % parasitic gives its weights.
    * - R2
      - The planted fault ``dac_bits_crossed`` edits the top level, which a
        model fitted on the bare DAC never reads, so no model figure moves.
      - high
      - Same fit as R1.
-     - Not built yet: the fault is pending with the model.
+     - The fault ``dac_bits_crossed``, which crosses the drivers of the two
+       smallest positive banks in the top level and is caught by
+       model_sndr.
    * - R3
      - Quantisation is not zero at code centres once the gain is off. At a
        3 % gain error an ideal converter leaves 0.40 to 0.49 LSB after the
@@ -69,7 +73,8 @@ yet is named as such, and its case stands in ``signoff/pending``.
        at cap low exceeds the parasitic budget.
      - medium
      - Unit capacitor of 6 um x 6 um and a 4 % parasitic budget at cap low.
-     - The converter bench's gain at ff_1v98_85. The model's SNDR is pending.
+     - The converter bench's gain at ff_1v98_85, and model_sndr at every
+       corner with the weights fitted through the top level.
    * - R7
      - A tail width typed ten times small lies below the model bin, so
        ngspice stops, and a crash is no catch.
@@ -100,9 +105,11 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - The model must take the held differential voltage against input level
        and slope from transistor runs of the core with the array at each
        corner, droop included, and apply it before quantisation.
-     - Not built yet: the rule is written into the pending row of the model.
-       The converter bench shows no such error at the ten inputs: its code
-       error equals the ideal quantiser's at every corner.
+     - The model holds the sampled differential voltage as a cubic in the
+       input plus a slope term, and each plate's droop against its input,
+       fitted at each corner from the model bench's run of the top level
+       with the comparator in reset (twelve frames at eight levels and four
+       slopes of up to 0.05 V/us). model_sndr at every corner.
    * - S2
      - Ten rising inputs 25 LSB apart turn incomplete tracking into one
        common offset, which the fit removes. At 45 kohm of source plus switch
@@ -123,8 +130,10 @@ yet is named as such, and its case stands in ``signoff/pending``.
        the decision until the next evaluation. The flow must also constrain
        ``comp`` with its real minimum delay.
      - The own row ``decision_hold`` (at least 250 ns, a quarter period) on
-       the converter bench at every corner. The flow constraint is pending
-       with the flow.
+       the converter bench at every corner, and logic_setup_slack and
+       logic_hold_slack of the flow, whose constraints give ``comp`` after
+       the falling edge between the fastest decision at ff_1v98_85 (19 ns)
+       and 60 ns.
 
 2 Findings on the First Landing and the Layout Plan
 ===================================================
@@ -132,9 +141,8 @@ yet is named as such, and its case stands in ``signoff/pending``.
 The converter of the first landing was read as netlists and waveforms, and
 the plan for the layout, the model and the logic was read before that work
 began. Findings A1 to A6 come from the first reading and B1 to B5 from the
-second. B4 and B5 concern the model and the logic, which are not built yet,
-and stand with them in ``signoff/pending``. The following table gives each
-failing case, its severity, the fix and the test or run that covers it.
+second. The following table gives each failing case, its severity, the fix
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +203,9 @@ failing case, its severity, the fix and the test or run that covers it.
        the CI run of ``.ci/run`` the largest change is 1.53 mV on the
        schematic and 1.26 mV on the extracted core.
      - The own row comparator_offset_drift (every one of 30 samples within
-       2.1 mV) in both configurations. The model's DNL row is pending.
+       2.1 mV) in both configurations, and model_dnl_stretch over 20
+       samples, in which the model takes each sample's offset at the common
+       mode of each decision.
    * - B1
      - Once the core is drawn, a fault that patches only the schematic no
        longer reaches the simulated netlist, and a fault build that runs
@@ -211,8 +221,8 @@ failing case, its severity, the fix and the test or run that covers it.
        set most code transitions at 8 to 18 mV.
      - high
      - Folded into A1. The delay and noise benches add 0.01 V and print the
-       worst common mode. The model's fit down to 0.01 V is pending with the
-       model.
+       worst common mode. The model fits offset and noise at 0.45, 0.116,
+       0.032, 0.018, 0.011 and 0.008 V.
      - comparator_offset_sigma, comparator_noise and comparator_delay at
        0.01 V.
    * - B3
@@ -223,3 +233,22 @@ failing case, its severity, the fix and the test or run that covers it.
        the change of the final top-plate residue to the code change, so it
        resolves well below 0.1 LSB.
      - The own row converter_ripple.
+   * - B4
+     - With the model fitted in full at three corners and twenty samples, a
+       fault that reruns the model at three corners and the converter under
+       eight samples, CI reaches 30 to 35 minutes on 8 cores.
+     - medium
+     - Under a mismatch sample the model bench refits only the bank weights
+       (from the eight DC levels) and the offset against common mode, and
+       skips the noise, the decision time and the transistor run. One model
+       run was timed at tt_1v80_27 and one under a sample before CI was
+       wired (see the design notes, section 1.13).
+     - The wall time of ``.ci/run`` on 8 cores.
+   * - B5
+     - A logic testbench that checks codes against an ideal SAR fails a
+       correct control on a model with gain error and noise.
+     - medium
+     - The testbench checks the register against the decisions that the
+       model's comparator gave, and compares codes with an ideal quantiser
+       only in a directed run at unit gain with no offset and no noise.
+     - logic_bench and logic_reset, and the fault ``pointer_direction``.

@@ -13,18 +13,24 @@ from fulsar import decks, noise_bench, spicelog
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
 
-# The top-plate common mode at each decision of a conversion at tt_1v80_27,
-# d7 first, so the offset and noise are known where the decisions are taken
-COMMON_MODES       = (0.45, 0.227, 0.116, 0.06, 0.032, 0.018, 0.011, 0.008)
+# The top-plate common mode falls from 0.45 V at d7 through 227, 116 and
+# 60 mV to 32, 18, 11 and 8 mV at d3 to d0 (tt_1v80_27). The offset and noise
+# are taken at the last four and at two points above, and the model
+# interpolates between them.
+COMMON_MODES       = (0.45, 0.116, 0.032, 0.018, 0.011, 0.008)
 DELAY_COMMON_MODES = (0.45, 0.01)
 OVERDRIVES         = (1e-4, 5e-4, 3.5e-3, 2e-2, 1e-1)
 
 # Differential input at the sampling instant (V) and its slope (V/us). The
-# fastest slope of the -0.5 dBFS test tone is 0.05 V/us.
+# fastest slope of the -0.5 dBFS test tone is 0.05 V/us. The levels are
+# symmetric, so every bank is grounded four times on each side. Under a
+# mismatch sample only the levels are run, because the slopes serve only the
+# sampling terms, which mismatch hardly moves.
 WARM_UP      = (0.85, 0.0)
-FRAMES       = ((-0.85, 0.0), (-0.6, 0.0), (-0.35, 0.0), (-0.12, 0.0),
-                (0.12, 0.0), (0.35, 0.0), (0.6, 0.0), (0.85, 0.0),
-                (0.0, 0.05), (0.0, -0.05), (-0.4, 0.05), (0.4, -0.05))
+LEVELS       = ((-0.85, 0.0), (-0.6, 0.0), (-0.35, 0.0), (-0.12, 0.0),
+                (0.12, 0.0), (0.35, 0.0), (0.6, 0.0), (0.85, 0.0))
+SLOPES       = ((0.0, 0.05), (0.0, -0.05), (-0.4, 0.05), (0.4, -0.05))
+FRAMES       = LEVELS + SLOPES
 BANKS        = 7
 FRAME_US     = 10.0
 FIRST_US     = 1.0
@@ -302,19 +308,19 @@ def write_parameters(path, parameters, notes):
 
 def fit(corner):
     """Fit every parameter at the corner; under mismatch only what mismatch moves. Returns parameters and a report."""
-    frames = (WARM_UP, *FRAMES)
-    plates = run_dac(corner, frames)
+    frames = LEVELS if corner.mismatch else FRAMES
+    plates = run_dac(corner, (WARM_UP, *frames))
     parameters = {"vref": corner.vref, "half_period_ns": 500.0}
-    dac, residual = fit_dac(plates[1:], FRAMES, corner.vref)
+    dac, residual = fit_dac(plates[1:], frames, corner.vref)
     parameters |= dac
-    report = [f"DAC run: {len(FRAMES)} frames, largest sampling residual {residual * 1e3:.3f} mV"]
+    report = [f"DAC run: {len(frames)} frames, largest sampling residual {residual * 1e3:.3f} mV"]
 
     offsets = run_offset(corner)
     parameters["comparator_points"] = len(COMMON_MODES)
     if corner.mismatch:
         noises = [(level, 0.0) for level in COMMON_MODES]
         delays = [(DELAY_COMMON_MODES[0], 0.0, 0.0, [])]
-        report.append("mismatch sample: bank weights, sampling terms and offset refitted; "
+        report.append("mismatch sample: bank weights, sampling gain and offset refitted from DC levels only; "
                       "noise and decision time not fitted, so the model runs without comparator noise")
     else:
         noises = run_noise(corner)

@@ -110,11 +110,10 @@ the make targets that need them.
 | `make gds` | builds the core's layout from the Magic scripts into `build/layout/` |
 | `make layout` | builds the layout, then runs DRC, LVS, extraction and the core's own row (`signoff run signoff/core.toml`) |
 | `make render` | draws `doc/core_layout.png` from the layout (needs `PYTHON_EXE` with the klayout module) |
+| `make model SNDR=1` | fits the real-number model at tt_1v80_27, runs it on the coherent 9.351 kHz sine at -0.5 dBFS (bin 383 of 4096) and prints SNDR, SFDR and ENOB and the path of the spectrum plot |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff/` (run `make test` first) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make test` | builds everything from source, then runs pytest and `signoff run` on each configuration in `signoff/` |
-
-`make model SNDR=1` and `make datasheet` are not built yet and stop with an
-error.
 
 ## 3 Sign-off
 
@@ -127,7 +126,7 @@ following table.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/fulsar.toml` | models | every row of the specification, with the extracted core, and the faults tail_length (through the layout build) |
+| `signoff/fulsar.toml` | models | every row of the specification, with the extracted core, the model and the logic, and the faults tail_length (through the layout build), dac_bits_crossed and pointer_direction |
 | `signoff/fulsar_schematic.toml` | models | the offset sigma and drift with the core on its schematic |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its decision time, and the fault pair_gate |
 
@@ -140,8 +139,10 @@ The project is laid out as in the following table.
 | `circuit/` | one block a file: comparator, clock buffer, decision latch, sampling switch, core, cdac (typed out by `cdac.py`), reference driver and the top level `fulsar.spice` |
 | `layout/` | one Magic Tcl file a drawn block, shared drawing primitives, `core.tcl`, the build driver `blocks.tcl`, `layout.mk` and `render.py` |
 | `logic/` | `sar_control.sv`, the one-vector d_cosim shell and its Verilator build |
+| `model/` | the real-number model `fulsar_model.sv` around `sar_control.sv`, its record testbench, the logic's self-checking testbench and reset test, and the ideal parameter set |
+| `flow/` | `config.mk`, `constraint.sdc`, the post-clock-tree hook and `flow.py`, which takes the control through the stock OpenROAD flow on sky130hd |
 | `bench/` | plain ngspice decks and their includes |
-| `fulsar/` | Python measurements (log reading, linearity, ripple, the noise bench's pair finder), with pytest tests in `tests/` |
+| `fulsar/` | Python measurements (log reading, linearity, ripple, SNDR, code-density DNL, worst corner), the noise bench's pair finder, the model fit and the model and logic benches, with pytest tests in `tests/` |
 | `signoff/` | configurations, the copied limits, the open items and the crossing configuration |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review findings, design notes and the layout picture |
+| `doc/` | the datasheet and its generator, design review findings, design notes, the layout picture and the datasheet's plots |
