@@ -235,6 +235,71 @@ writes every include of the project into the deck with ``$ROOT`` replaced
 extracted where drawn), and the log reader counts a failed shared-library
 load as an error.
 
+1.13 Model bench time
+---------------------
+
+One model bench run was timed at tt_1v80_27 and one under a mismatch sample
+before the bench went into CI. The following table gives the time of each
+block run in the first form of the bench (eight common modes for the offset
+and noise, twelve DAC frames in every run), from the file times of the run
+folders of ``signoff sim signoff/fulsar.toml model --corner tt_1v80_27
+--samples 0 -j 1`` and, for the sample, of the same command with
+``--samples 2 -j 2``.
+
+=========================================  ==============  ==============
+block run                                  tt_1v80_27 (s)  sample 1 (s)
+=========================================  ==============  ==============
+DAC run, bank weights and sampling         52              61
+offset search                              67              77
+noise estimate                             90              not run
+decision time against overdrive            34              not run
+model records (sine, ramp, DC inputs)      18              15
+transistor converter                       81              not run
+whole bench                                342             153
+=========================================  ==============  ==============
+
+With the three corners, twenty samples and the fault's rerun at three
+corners, that form adds about 110 CPU-minutes to a CI of about 60, so the
+offset and noise were cut to six common modes (0.45 V, 0.116 V and the four
+of d3 to d0) and a sample's DAC run to the eight DC levels, which give every
+bank four steps on each side. After the cut, ``signoff sim
+signoff/fulsar.toml model --corner ss_1v62_m20,ff_1v98_85 --samples 0 -j 2``
+took 5 min 23 s for both corners side by side.
+
+The first CI run with the model bench (``.ci/run`` on a clean clone of commit
+79f47e1 with an empty HOME) took 29 min 53 s on 8 cores. The rows of
+``signoff/fulsar.toml`` took 966 s and its faults 650 s, most of it the rerun
+of the whole model bench at three corners for ``dac_bits_crossed``, because
+signoff gives a fault's rerun two jobs. The fault is therefore aimed at the
+own row ``model_weights_sndr`` of a short bench that fits only the bank
+weights from one run of the top level and runs the model on the sine, which
+took 48 s at tt_1v80_27. Under the fault that bench reads 42.66 dB at
+tt_1v80_27, and the whole model bench read 42.75 dB there, both from
+``signoff sim`` in a patched copy of the project.
+
+1.14 Coupling between the plates read as droop
+----------------------------------------------
+
+The first fit took every change of the plate that holds still while the other
+side's bank switches as droop, and fitted it against the input's distance
+from the plate. In the first CI run of the model bench (``.ci/run`` on a
+clean clone of commit 79f47e1) that gave a droop of 0.16 mV/us per volt of
+distance at tt_1v80_27, about 1.6 nA per volt on the array, far above the switches'
+leakage at 27 C. The readings of that run show the still plate falling by
+0.046 % of the other plate's step instead (0.20 mV for the 445 mV step of
+bank 6, 2.6 uV for bank 0), through the input pair's gate capacitance to its
+floating tail while the comparator is in reset. The false droop moved the
+model's held difference by about 0.3 mV over a conversion at large inputs,
+enough to turn two of the ten DC inputs into the neighbouring code at
+tt_1v80_27 (88 and 167 on the model, 89 and 166 on the transistors).
+
+The fit now takes the still plate's change as a share of the other plate's
+step plus droop, by least squares over both, and the model moves the other
+plate by that share at every step. Refitted from the same run's readings, the
+coupling is 0.046 %, 0.040 % and 0.052 % at tt_1v80_27, ss_1v62_m20 and
+ff_1v98_85, the droop falls to below 1 nV/ns, and the model without its noise
+gives exactly the transistors' ten codes at all three corners.
+
 2 Corner Crossings
 ==================
 

@@ -14,8 +14,7 @@ The plan was reviewed before design work began, and a second reading of the
 plan added three cases (S1 to S3). Each finding below was worked by hand from
 the plan, the specification and the PDK model files, and the plan was changed
 before any circuit was drawn. The following table gives each failing case, its
-severity, the fix and the test or run that covers it. A part that is not built
-yet is named as such, and its case stands in ``signoff/pending``.
+severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +41,11 @@ yet is named as such, and its case stands in ``signoff/pending``.
      - high
      - Same fit as R1.
      - The fault ``dac_bits_crossed``, which crosses the drivers of the two
-       smallest positive banks in the top level and is caught by
-       model_sndr.
+       smallest positive banks in the top level. It is caught by the own row
+       model_weights_sndr, whose short bench fits the bank weights from the
+       top level (42.7 dB under the fault against 47 dB), and the whole
+       model bench reads 42.75 dB under it at tt_1v80_27 (design notes,
+       section 1.13).
    * - R3
      - Quantisation is not zero at code centres once the gain is off. At a
        3 % gain error an ideal converter leaves 0.40 to 0.49 LSB after the
@@ -242,7 +244,10 @@ and the test or run that covers it.
        (from the eight DC levels) and the offset against common mode, and
        skips the noise, the decision time and the transistor run. One model
        run was timed at tt_1v80_27 and one under a sample before CI was
-       wired (see the design notes, section 1.13).
+       wired. The first CI run with the model took 29 min 53 s, so
+       ``dac_bits_crossed`` is aimed at the own row model_weights_sndr of a
+       short bench that fits only the bank weights (design notes, section
+       1.13).
      - The wall time of ``.ci/run`` on 8 cores.
    * - B5
      - A logic testbench that checks codes against an ideal SAR fails a

@@ -90,14 +90,22 @@ def run_transistors(corner):
 # ------------------------------------------------------------------------------
 
 def main():
+    # The weights bench fits only the bank weights, from one run of the top
+    # level, and runs the sine on an otherwise ideal model
+    weights_only = sys.argv[1:] == ["--weights"]
+    if sys.argv[1:] and not weights_only:
+        print(f"model: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 2
     try:
         seed = environment("SIGNOFF_SEED")
         folder = Path(environment("SIGNOFF_DIR"))
         corner = model_fit.Corner(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                                   folder=folder, root=ROOT, vdd=float(environment("SIGNOFF_VDD")),
                                   vref=float(environment("SIGNOFF_VREF")), mismatch=bool(seed))
+        if weights_only and corner.mismatch:
+            raise BenchError("the weights bench gives no figure under mismatch")
 
-        parameters, report = model_fit.fit(corner)
+        parameters, report = (model_fit.fit_weights if weights_only else model_fit.fit)(corner)
         model_fit.write_parameters(folder / "model_parameters.svh", parameters,
                                    [f"Corner {environment('SIGNOFF_CORNER')}" + (f", mismatch sample seed {seed}" if seed else "")])
         print("\n".join(report))
@@ -110,6 +118,9 @@ def main():
                                  title=f"Model spectrum, {environment('SIGNOFF_CORNER')}")
             print(f"sine record: {SINE_FRAMES} samples, {slow} decisions slower than half a period")
             figures |= {"sndr_db": tone.sndr_db, "sfdr_db": tone.sfdr_db, "enob_bits": tone.enob_bits}
+
+        if weights_only:
+            return finish(figures, "Figures from the model with only its bank weights fitted at this corner")
 
         # A converter that is not monotonic has no code-density DNL. Under a
         # mismatch sample the DNL is the run's only figure, so that fails the
@@ -142,7 +153,11 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print("Figures from the real-number model fitted at this corner")
+    return finish(figures, "Figures from the real-number model fitted at this corner")
+
+
+def finish(figures, heading):
+    print(heading)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -149,12 +149,14 @@ def read_plates(text, count):
 # ------------------------------------------------------------------------------
 
 def fit_dac(plates, frames, vref):
-    """Bank steps, sampling terms and droop from the plate readings of the DAC run."""
+    """Bank steps, coupling to the other plate, sampling terms and droop from the plate readings of the DAC run."""
     interval_ns = 1e3
-    droop_x, droop_y, switched = [], [], []
+    still, switched = [], []
     for frame, (difference, _) in enumerate(frames):
         sides = bank_sides(difference, vref)
         for order, side in enumerate(sides):
+            moved = "pn".index(side)
+            step = plates[frame, order, moved] - plates[frame, order + 1, moved]
             for index, name in enumerate("pn"):
                 before = plates[frame, order, index]
                 after = plates[frame, order + 1, index]
@@ -162,16 +164,20 @@ def fit_dac(plates, frames, vref):
                     switched.append((name, BANKS - 1 - order, before, after, frame, order))
                 else:
                     inputs = (plates[frame, order, 2 + index] + plates[frame, order + 1, 2 + index]) / 2
-                    droop_x.append(inputs - (before + after) / 2)
-                    droop_y.append((after - before) / interval_ns)
+                    still.append((after - before, step, inputs - (before + after) / 2))
 
-    droop_slope, droop_offset = np.polyfit(droop_x, droop_y, 1)
+    # The plate that holds still follows a small share of the other plate's
+    # step, through the input pair's gate capacitance to its floating tail,
+    # and droops with its input's distance from it.
+    changes, steps, distances = map(np.array, zip(*still))
+    terms = np.column_stack([-steps, np.full_like(steps, interval_ns), interval_ns * distances])
+    (coupling, droop_offset, droop_slope), *_ = np.linalg.lstsq(terms, changes, rcond=None)
 
     def droop(frame, order, index, length_ns):
         distance = plates[frame, order, 2 + index] - plates[frame, order, index]
         return (droop_offset + droop_slope * distance) * length_ns
 
-    parameters = {"droop_offset": droop_offset, "droop_slope": droop_slope}
+    parameters = {"bank_coupling": coupling, "droop_offset": droop_offset, "droop_slope": droop_slope}
     for index, name in enumerate("pn"):
         banks, levels, sizes = [], [], []
         for side, bank, before, after, frame, order in switched:
@@ -344,4 +350,20 @@ def fit(corner):
             listed = ", ".join(f"{time:.2f}" for time in times)
             report.append(f"decision time at {level} V: {listed} ns at {', '.join(map(str, OVERDRIVES))} V; "
                           f"fit {base:.2f} ns + {tau:.3f} ns * ln(1 mV / overdrive)")
+    return parameters, report
+
+
+def fit_weights(corner):
+    """Bank weights alone from one DAC run of the DC levels, every other parameter ideal."""
+    plates = run_dac(corner, (WARM_UP, *LEVELS))
+    dac, _ = fit_dac(plates[1:], LEVELS, corner.vref)
+    parameters = {"vref": corner.vref, "half_period_ns": 500.0}
+    parameters |= {name: value for name, value in dac.items() if name.startswith("bank_")}
+    parameters |= {"sample_offset": 0.0, "sample_gain": 1.0, "sample_square": 0.0, "sample_cube": 0.0,
+                   "sample_lag_ns": 0.0, "sample_common_shift": 0.0, "droop_offset": 0.0, "droop_slope": 0.0,
+                   "comparator_points": 1, "comparator_cm[0]": PLATE_REF, "offset[0]": 0.0, "noise[0]": 0.0,
+                   "delay_points": 1, "delay_cm[0]": PLATE_REF, "delay_base[0]": 0.0, "delay_tau[0]": 0.0}
+    weights = " ".join(f"{parameters[f'bank_p[{bank}]'] * 1e3:.3f}" for bank in range(BANKS - 1, -1, -1))
+    report = [f"DAC run: {len(LEVELS)} frames, bank weights only, every other parameter ideal",
+              f"positive bank steps, 6 to 0: {weights} mV"]
     return parameters, report

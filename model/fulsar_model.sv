@@ -42,6 +42,9 @@ module fulsar_model #(
     real bank_slope_p;
     real bank_slope_n;
 
+    // Share of a step that the other plate follows
+    real bank_coupling;
+
     // Held differential voltage against input level and slope
     real sample_offset;
     real sample_gain;
@@ -184,13 +187,20 @@ module fulsar_model #(
     logic [BANKS-1:0] grounded_p, grounded_n;
 
     always @(dacp or dacn) begin
+        real moved;
         if (!sample) begin
             droop_to_now();
             for (int k = BANKS - 1; k >= 0; k--) begin
-                if (dacp[k] && !grounded_p[k])
-                    topp -= step(bank_p[k], bank_slope_p, topp);
-                if (dacn[k] && !grounded_n[k])
-                    topn -= step(bank_n[k], bank_slope_n, topn);
+                if (dacp[k] && !grounded_p[k]) begin
+                    moved = step(bank_p[k], bank_slope_p, topp);
+                    topp -= moved;
+                    topn -= bank_coupling * moved;
+                end
+                if (dacn[k] && !grounded_n[k]) begin
+                    moved = step(bank_n[k], bank_slope_n, topn);
+                    topn -= moved;
+                    topp -= bank_coupling * moved;
+                end
             end
         end
         grounded_p = dacp;

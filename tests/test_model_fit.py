@@ -15,7 +15,7 @@ VREF = 0.9
 FRAMES = (model_fit.WARM_UP, *model_fit.FRAMES)
 
 
-def synthetic_plates(parasitic=0.03, slope=0.0, droop_offset=0.0, droop_slope=0.0, gain=1.0, lag_ns=0.0):
+def synthetic_plates(parasitic=0.03, slope=0.0, droop_offset=0.0, droop_slope=0.0, gain=1.0, lag_ns=0.0, coupling=0.0):
     """Plate readings of an ideal array whose steps shrink by a top-plate parasitic."""
     plates = np.zeros((len(FRAMES), model_fit.DECISIONS, 4))
     for frame, (difference, rate) in enumerate(FRAMES):
@@ -33,12 +33,14 @@ def synthetic_plates(parasitic=0.03, slope=0.0, droop_offset=0.0, droop_slope=0.
             if decision == model_fit.DECISIONS - 1:
                 break
             bank = model_fit.BANKS - 1 - decision
+            drifts = {side: (droop_offset + droop_slope * (inputs[side] - top[side])) * 1e3 for side in "pn"}
+            moved = sides[decision]
+            still = "n" if moved == "p" else "p"
+            step = VREF * 2 ** bank / 128 / (1 + parasitic) * (1 + slope * (top[moved] - model_fit.PLATE_REF))
+            top[moved] -= step
+            top[still] -= coupling * step
             for side in "pn":
-                drift = (droop_offset + droop_slope * (inputs[side] - top[side])) * 1e3
-                if side == sides[decision]:
-                    step = VREF * 2 ** bank / 128 / (1 + parasitic) * (1 + slope * (top[side] - model_fit.PLATE_REF))
-                    top[side] -= step
-                top[side] += drift
+                top[side] += drifts[side]
     return plates
 
 
@@ -50,6 +52,13 @@ def test_known_parasitic_gives_its_weights():
         assert parameters[f"bank_slope_{side}"] == pytest.approx(0.0, abs=1e-9)
     assert parameters["sample_gain"] == pytest.approx(1.0, abs=1e-9)
     assert residual < 1e-9
+
+
+def test_coupling_is_not_read_as_droop():
+    parameters, _ = model_fit.fit_dac(synthetic_plates(0.03, coupling=4.5e-4)[1:], model_fit.FRAMES, VREF)
+    assert parameters["bank_coupling"] == pytest.approx(4.5e-4, rel=1e-6)
+    assert parameters["droop_slope"] == pytest.approx(0.0, abs=1e-15)
+    assert parameters["bank_p[6]"] == pytest.approx(VREF / 2 / 1.03, rel=1e-9)
 
 
 def test_parasitic_is_not_read_as_an_ideal_array():

@@ -26,6 +26,7 @@ bank_n[4]      = 0.1125;
 bank_n[5]      = 0.225;
 bank_n[6]      = 0.45;
 bank_slope_n   = 0.0;
+bank_coupling  = 0.0;
 
 sample_offset       = 0.0;
 sample_gain         = 1.0;
