@@ -45,7 +45,7 @@ cdac:
 # ------------------------------------------------------------------------------
 
 typ: all requirements
-	$(SIGNOFF) sim $(CONFIG) converter --corner tt_1v80_27 --out build/typ -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt_1v80_27 --samples 0 --out build/typ -j $(JOBS)
 	@grep -h "^code_[0-9] = " build/typ/spec/converter/*/post.log
 
 convert: all requirements

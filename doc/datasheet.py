@@ -53,6 +53,7 @@ NETLISTS = {
     ("fulsar", "comparator_noise"):            "extracted",
     ("fulsar", "comparator_offset"):           "extracted",
     ("fulsar", "model"):                       "model",
+    ("fulsar", "model_weights"):               "model, bank weights only",
     ("fulsar", "logic_bench"):                 "RTL",
     ("fulsar", "logic_flow"):                  "routed logic",
     ("fulsar_schematic", "comparator_offset"): "schematic",
@@ -561,10 +562,15 @@ def run_commit(runs):
 
 
 def changed_inputs(runs, top):
-    """Files that the runs read and that differ from the checkout now."""
+    """Source files that the runs read and that differ from the checkout now."""
     changed = set()
     for run in runs.values():
         for path, digest in run.report.get("inputs", {}).items():
+
+            # Build outputs are made again from the sources on every make,
+            # and Magic stamps the time into the GDS, so only sources count
+            if Path(path).parts[0] == "build":
+                continue
             file = top / path
             if not file.is_file() or hashlib.sha256(file.read_bytes()).hexdigest() != digest:
                 changed.add(str(Path(path)))
@@ -1213,7 +1219,8 @@ def section_model(data, worst_corner):
     lines += paragraph(
         "The real-number SystemVerilog model runs the conversion control RTL (``sar_control``) around an "
         "analog part whose parameters are fitted at each corner from transistor runs of the same netlists. It "
-        "holds the top-plate step of each bank on each side and its change with the plate voltage, the held "
+        "holds the top-plate step of each bank on each side, its change with the plate voltage and the share "
+        "of it that the other plate follows, the held "
         "differential voltage against the input level (offset, gain, square and cube terms) and slope, the "
         "shift of the sampled common mode, and the droop of each top plate. The comparator's offset and noise "
         "are interpolated against its common mode, and its decision time follows the fitted line of section 5. "

@@ -275,7 +275,10 @@ own row ``model_weights_sndr`` of a short bench that fits only the bank
 weights from one run of the top level and runs the model on the sine, which
 took 48 s at tt_1v80_27. Under the fault that bench reads 42.66 dB at
 tt_1v80_27, and the whole model bench read 42.75 dB there, both from
-``signoff sim`` in a patched copy of the project.
+``signoff sim`` in a patched copy of the project. The ``.ci/run`` of commit
+cd94083 on a clean clone then took 17 min 28 s, with 828 s for the rows of
+``signoff/fulsar.toml`` and 65 s for its faults, in which the weights bench
+read 42.66 to 42.72 dB under the fault at the three corners.
 
 1.14 Coupling between the plates read as droop
 ----------------------------------------------

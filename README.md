@@ -33,11 +33,11 @@ and inverters around the core come from the kit's own layout, and the logic
 runs in d_cosim. signoff's own tables label the converter rows "schematic",
 because the arrays and drivers are, and the comparator rows "configured".
 
-The following table gives each transistor row. The extracted figures come
-from the `.ci/run` of commit a5af737 on a clean clone (`signoff run` on
-`signoff/fulsar.toml`, SIGNOFF OPEN with only the model and logic rows open,
-and on `signoff/fulsar_schematic.toml` and `signoff/core.toml`, both SIGNOFF
-PASS). The schematic figures beside them come from `signoff sim
+The following table gives every row. The extracted and model figures come
+from the `.ci/run` of commit cd94083 on a clean clone with an empty HOME, in
+which `signoff run` gave SIGNOFF PASS on `signoff/fulsar.toml`,
+`signoff/fulsar_schematic.toml` and `signoff/core.toml`, with all four planted
+faults caught. The schematic figures beside them come from `signoff sim
 signoff/fulsar.toml converter comparator_delay comparator_noise --schematic
 --samples 0` at the three corners, with the drawn blocks' schematics, which
 carry no wire loads.
@@ -54,14 +54,31 @@ carry no wire loads.
 | | | schematic | 0.191 mV | 0.157 mV | 0.245 mV |
 | comparator offset sigma, untrimmed, 30 samples, at 0.45 V and 0.01 V | 5 mV, typical | extracted core | 2.34 mV, 2.38 mV | | |
 | | | schematic | 3.30 mV, 3.54 mV | | |
+| SNDR on the model, 9.351 kHz at -0.5 dBFS | 47 dB at the worst corner | model | 49.5 dB | 49.4 dB | 49.6 dB |
+| SNDR on the model, stretch | 49 dB | model | 49.5 dB | 49.4 dB | 49.6 dB |
+| DNL on the model, 20 samples, stretch | 0.3 LSB | model | 0.142 LSB | | |
+| model against transistor codes, ten DC inputs | 1 LSB | model and extracted core | 1 LSB | 0 LSB | 0 LSB |
+| failed checks of the logic testbench around the model | 0 | RTL in Icarus | 0 | | |
+| outputs left unknown after reset | 0 | RTL in Icarus | 0 | | |
+| setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | routed logic | 98.2 ns, 0.285 ns | | |
+| router violations | 0 | routed logic | 0 | | |
 | offset drift from 0.45 V to 0.01 V, every one of 30 samples (own row) | 2.1 mV | extracted core | 1.26 mV | | |
 | | | schematic | 1.53 mV | | |
 | code error under mismatch, every one of 8 samples (own row) | 1 LSB | extracted core | 0.488 LSB | | |
 | largest input-referred change under supply ripple, 8 samples (own row) | 0.5 LSB | extracted core | 0.0056 LSB | | |
 | decision hold after the logic's capture edge (own row) | 250 ns | extracted core | 516 ns | 519 ns | 523 ns |
+| SNDR on the model with only its bank weights fitted (own row) | 47 dB | model | 49.5 dB | 49.4 dB | 49.7 dB |
 | decision time of the core alone (`signoff/core.toml`, own row) | 60 ns | layout | 23.9 ns | 37.3 ns | 29.9 ns |
-| SNDR on the model | 47 dB at the worst corner | model | not built | | |
-| model against transistor codes | 1 LSB | model | not built | | |
+
+The model is fitted at each corner from transistor runs of the same netlists
+(section 9 of the datasheet). On the ten DC inputs it gives the transistors'
+codes at ss_1v62_m20 and ff_1v98_85, and at tt_1v80_27 it reads 88 where the
+transistors read 89. That input lies close to a code transition, and the
+model's comparator noise (0.15 mV rms, a .noise estimate) decides it. The
+parameter files of that run with the noise set to zero, run in Icarus on the
+same ten inputs outside CI, give all ten transistor codes at all three
+corners (design notes, section 1.14). The datasheet, `doc/datasheet.rst`, is generated from the
+same run by `make datasheet`.
 
 The ten codes read 12, 37, 63, 89, 115, 140, 166, 192, 218 and 243 at tt_1v80_27 for inputs at the centres of codes 13
 to 242, and the code error equals that of an ideal quantiser at the fitted
