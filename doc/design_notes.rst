@@ -303,6 +303,22 @@ coupling is 0.046 %, 0.040 % and 0.052 % at tt_1v80_27, ss_1v62_m20 and
 ff_1v98_85, the droop falls to below 1 nV/ns, and the model without its noise
 gives exactly the transistors' ten codes at all three corners.
 
+1.15 Fastest decision for the logic's constraints
+------------------------------------------------
+
+The first constraints of the flow took the earliest change of ``comp`` as the
+least decision time that the convert bench printed at ff_1v98_85 for inputs
+of 0.85 V, -0.85 V and 0 V (19.54 ns), taken as the fastest corner. The
+decision time depends on the input as well as the corner, and 85 C slows the
+pair, so that corner is not the fastest. ``signoff sim signoff/fulsar.toml
+convert`` over inputs of -0.85 V to 0.85 V gave 14.32 ns at tt_1v80_27
+(vin = 0.35 V) and 16.94 ns at ff_1v98_85 (vin = -0.35 V), and ``signoff sim
+signoff/crossings/crossings.toml convert`` gave 8.71 ns at the fast, cold and
+high-supply crossing ff_1v98_m20 (vin = -0.35 V). The SDC now takes 8 ns. The
+hold of ``comp`` is checked against the rising edge half a period before its
+launch, so its hold slack stays near 500 ns either way, and the bound matters
+only to a clock tree that moves the capture edge by that much.
+
 2 Corner Crossings
 ==================
 

@@ -134,8 +134,8 @@ severity, the fix and the test or run that covers it.
      - The own row ``decision_hold`` (at least 250 ns, a quarter period) on
        the converter bench at every corner, and logic_setup_slack and
        logic_hold_slack of the flow, whose constraints give ``comp`` after
-       the falling edge between the fastest decision at ff_1v98_85 (19 ns)
-       and 60 ns.
+       the falling edge between the fastest decision found within the
+       specification's ranges (8 ns, at ff_1v98_m20) and 60 ns.
 
 2 Findings on the First Landing and the Layout Plan
 ===================================================
