@@ -278,7 +278,8 @@ tt_1v80_27, and the whole model bench read 42.75 dB there, both from
 ``signoff sim`` in a patched copy of the project. The ``.ci/run`` of commit
 cd94083 on a clean clone then took 17 min 28 s, with 828 s for the rows of
 ``signoff/fulsar.toml`` and 65 s for its faults, in which the weights bench
-read 42.66 to 42.72 dB under the fault at the three corners.
+read 42.66 to 42.72 dB under the fault at the three corners. The last
+``.ci/run``, of commit a88be93, took 18 min 49 s with the same figures.
 
 1.14 Coupling between the plates read as droop
 ----------------------------------------------

@@ -34,8 +34,9 @@ runs in d_cosim. signoff's own tables label the converter rows "schematic",
 because the arrays and drivers are, and the comparator rows "configured".
 
 The following table gives every row. The extracted and model figures come
-from the `.ci/run` of commit cd94083 on a clean clone with an empty HOME, in
-which `signoff run` gave SIGNOFF PASS on `signoff/fulsar.toml`,
+from the `.ci/run` of commit a88be93 on a clean clone with an empty HOME
+(18 min 49 s on 8 cores), in which `signoff run` gave SIGNOFF PASS on
+`signoff/fulsar.toml`,
 `signoff/fulsar_schematic.toml` and `signoff/core.toml`, with all four planted
 faults caught. The schematic figures beside them come from `signoff sim
 signoff/fulsar.toml converter comparator_delay comparator_noise --schematic
