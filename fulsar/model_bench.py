@@ -158,8 +158,7 @@ def main():
 
 def finish(figures, heading):
     print(heading)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spicelog.print_figures(figures)
     return 0
 
 

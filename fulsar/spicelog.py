@@ -58,6 +58,11 @@ def post(measure, name, errors=()):
     except (OSError, LogError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
+    """Each figure as 'name = number', floats to six significant digits."""
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
-    return 0
