@@ -153,17 +153,12 @@ if p_lowest < -5
   let failed = 1
 end
 
-* Pull-up overdrive at the end of the run, with its plate held at VREF
-let headroom_vgs = @m.xdut.xdriver_n6_0.xpull_up.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let headroom_vth = @m.xdut.xdriver_n6_0.xpull_up.msky130_fd_pr__pfet_01v8_lvt[vth]
-let driver_overdrive_mv = 1000*(abs(headroom_vgs) - abs(headroom_vth))
 let top_parasitic_pct = 100*(127/total - 1)
 
 if failed = 0
   print settle_error_lsb
   print settle_time_ns
   print undershoot_mv
-  print driver_overdrive_mv
   print top_parasitic_pct
   let bank = 6
   while bank >= 0

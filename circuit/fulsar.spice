@@ -3,8 +3,9 @@
 * Top level of the differential SAR converter
 * ==============================================================================
 
-* The leaf cells core, cdac and reference_driver are supplied by the sign-off
-* tool, so they are not included here.
+.include core.spice
+.include cdac.spice
+.include reference_driver.spice
 
 .subckt fulsar vinp vinn vref clk en sample
 + dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
@@ -70,26 +71,5 @@ xdriver_n2_0  dacn2  bn2  vref  vssa  reference_driver
 xdriver_n1_0  dacn1  bn1  vref  vssa  reference_driver
 xdriver_n0_0  dacn0  bn0  vref  vssa  reference_driver
 xdriver_nd_0  vssa   bnd  vref  vssa  reference_driver
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* VREF is an m4 grid over both arrays and carries no decoupling of its own
-cwire_vref   vref   vssa  40f
-cwire_dacp6  dacp6  vssa  5f
-cwire_dacp5  dacp5  vssa  5f
-cwire_dacp4  dacp4  vssa  5f
-cwire_dacp3  dacp3  vssa  5f
-cwire_dacp2  dacp2  vssa  5f
-cwire_dacp1  dacp1  vssa  5f
-cwire_dacp0  dacp0  vssa  5f
-cwire_dacn6  dacn6  vssa  5f
-cwire_dacn5  dacn5  vssa  5f
-cwire_dacn4  dacn4  vssa  5f
-cwire_dacn3  dacn3  vssa  5f
-cwire_dacn2  dacn2  vssa  5f
-cwire_dacn1  dacn1  vssa  5f
-cwire_dacn0  dacn0  vssa  5f
 
 .ends fulsar

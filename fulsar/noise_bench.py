@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fulsar import decks, spicelog
+from fulsar.decks import cards, flat_nodes, subcircuits
 
 CELL      = "core"
 MODEL     = "sky130_fd_pr__pfet_01v8_lvt"
@@ -25,14 +26,6 @@ class BenchError(Exception):
 
 
 @dataclass
-class Element:
-    name: str
-    nodes: list
-    model: str
-    parameters: dict
-
-
-@dataclass
 class Finger:
     path: tuple
     multiplier: int
@@ -45,38 +38,6 @@ class Finger:
 # ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
-
-def cards(text):
-    """The lines of a netlist in lower case, with continuations joined and comments dropped."""
-    joined = []
-    for line in text.lower().splitlines():
-        line = re.sub(r"\s+(\$|;).*", "", line).strip()
-        if not line or line[0] == "*":
-            continue
-        if line[0] == "+" and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-def subcircuits(text):
-    """Every .subckt of a netlist by name, with its ports and its X instances."""
-    found, inside = {}, None
-    for card in cards(text):
-        card = re.sub(r"\s*=\s*", "=", card).replace(" params:", "")
-        words = card.split()
-        if words[0] == ".subckt":
-            inside = words[1]
-            found[inside] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            inside = None
-        elif inside and words[0][0] == "x":
-            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            found[inside][1].append(Element(words[0], plain[:-1], plain[-1], parameters))
-    return found
-
 
 def devices(found, cell, nets, path=()):
     """Every kit device under cell as (path, nodes, element), each node named as the flat netlist names it."""
@@ -140,12 +101,6 @@ def core_instance(deck, cell=CELL):
         if words[0][0] == "x" and words[-1] == cell:
             return words[0]
     raise BenchError(f"the deck places no {cell}")
-
-
-def flat_nodes(deck, instance):
-    """The probe xcore.xcomparator.latch_p of a schematic, as xcore.xcomparator_latch_p of a flat extraction."""
-    pattern = rf"(?i)(?<![\w.@])({re.escape(instance)}\.)((?:x\w*\.)+)"
-    return re.sub(pattern, lambda match: match[1] + match[2].replace(".", "_"), deck)
 
 
 def build_deck(template, template_path, header, netlist, sides):
