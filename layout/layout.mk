@@ -8,7 +8,7 @@ JOBS       ?= 2
 MAGIC      ?= magic
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
-BLOCKS     := comparator clock_buffer decision_latch sampling_switch core
+BLOCKS     := comparator clock_buffer decision_latch sampling_switch reference_driver core
 LAYOUT_GDS := $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 CORE_PNG   := doc/core_layout.png
 
@@ -37,6 +37,7 @@ gds:
 
 layout: gds
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/reference_driver.toml -j $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Picture for the documents
