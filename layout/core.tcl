@@ -9,44 +9,6 @@ namespace eval core {
 
 namespace import ::primitives::*
 
-# ------------------------------------------------------------------------------
-# Placement and wires
-# ------------------------------------------------------------------------------
-
-# A mirrored block has its origin on its right edge
-proc place {cell name x y {orientation ""}} {
-    if {$orientation eq ""} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-    }
-    identify $name
-}
-
-# Centre of a block's pad in core coordinates
-proc centre {block name x y {orientation ""}} {
-    lassign [pad $block $name] x1 y1 x2 y2
-    set centre [expr {($x1 + $x2) / 2}]
-    if {$orientation eq "h"} {
-        set centre [expr {-$centre}]
-    }
-    return [list [expr {$x + $centre}] [expr {$y + ($y1 + $y2) / 2}]]
-}
-
-proc hwire {layer x1 x2 y} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
-}
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # A block rail carried in met1 to a met3 spine, where it steps up beside
 # itself through via1 and via2
 proc strap {y1 y2 edge spine_from spine_to} {

@@ -4,7 +4,7 @@
 # ==============================================================================
 
 namespace eval primitives {
-    namespace export um rect device mcon via1 rails pin pad extent
+    namespace export um rect device mcon via1 via2 rails pin pad extent place centre hwire vwire
     variable ports
 }
 
@@ -92,4 +92,42 @@ proc primitives::extent {cell} {
     lassign [box values] x1 y1 x2 y2
     select clear
     return [list [expr {double($x2 - $x1) / $scale}] [expr {double($y2 - $y1) / $scale}]]
+}
+
+# ------------------------------------------------------------------------------
+# Placement and wires
+# ------------------------------------------------------------------------------
+
+# A mirrored block has its origin on its right edge
+proc primitives::place {cell name x y {orientation ""}} {
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
+
+# Centre of a placed block's pad in its parent's coordinates
+proc primitives::centre {block name x y {orientation ""}} {
+    lassign [pad $block $name] x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2}]
+    if {$orientation eq "h"} {
+        set centre [expr {-$centre}]
+    }
+    return [list [expr {$x + $centre}] [expr {$y + ($y1 + $y2) / 2}]]
+}
+
+proc primitives::hwire {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
+}
+
+proc primitives::vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
+}
+
+proc primitives::via2 {x y} {
+    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
