@@ -7,23 +7,13 @@
 import argparse
 import sys
 
+# 75.6 fF, and a unit sigma of 0.08 % by the kit's mismatch figure
 UNIT_WIDTH  = 6     # um
 UNIT_LENGTH = 6     # um
-
-# Top plate: an m4 strap across the gap to each neighbour, 0.16 fF by the
-# kit's m4 area and fringe figures, and a 100 um m4 run to the core (8 fF).
-TOP_WIRE_PER_UNIT = 0.25    # fF
-TOP_WIRE_TRUNK    = 10      # fF
-
-# Bottom plate: the m3 plate under each unit (1.6 fF to substrate) and a
-# 150 um m2 run from its drivers to each bank (13 fF).
-BOTTOM_WIRE_PER_UNIT = 1.6  # fF
-BOTTOM_WIRE_BANK     = 15   # fF
 
 
 def netlist(bits, name):
     banks = list(range(bits - 2, -1, -1))
-    units = 2 ** (bits - 1)
     ports = ["top", *(f"b{bank}" for bank in banks), "bd", "vssa"]
 
     lines = [
@@ -34,7 +24,8 @@ def netlist(bits, name):
         "",
         f".subckt {name} {' '.join(ports)}",
         "",
-        "* c0 is the MIM top plate, which has the smaller parasitic, on the comparator side",
+        "* c0 is the MIM top plate, which has the smaller parasitic, on the comparator side.",
+        "* vssa carries only the layout's shorted dummy ring, which LVS drops.",
     ]
 
     # Every unit is its own instance, because copies made with m share one
@@ -47,15 +38,6 @@ def netlist(bits, name):
         lines += [f"xc{bank}_{index:0{digits}d}  top  b{bank}  {unit}" for index in range(size)]
 
     lines += ["", "* " + "-" * 78, "* Fixed unit", "* " + "-" * 78, "", f"xcd  top  bd  {unit}"]
-
-    top_wire = TOP_WIRE_PER_UNIT * units + TOP_WIRE_TRUNK
-    lines += ["", "* " + "-" * 78, "* Estimated wire loads", "* " + "-" * 78, ""]
-    lines.append("* m4 straps and run to the core on top, m3 plates and m2 runs from the drivers below")
-    lines.append(f"cwire_top  top  vssa  {top_wire:g}f")
-    for bank in banks:
-        load = BOTTOM_WIRE_PER_UNIT * 2 ** bank + BOTTOM_WIRE_BANK
-        lines.append(f"cwire_b{bank:<3} b{bank:<3} vssa  {load:g}f")
-    lines.append(f"cwire_bd   bd   vssa  {BOTTOM_WIRE_PER_UNIT + BOTTOM_WIRE_BANK:g}f")
 
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)

@@ -7,7 +7,7 @@
 # and turned into a failed exit. The core comes last, since it places the
 # blocks drawn before it.
 if {[catch {
-    foreach block {comparator clock_buffer decision_latch sampling_switch reference_driver core} {
+    foreach block {comparator clock_buffer decision_latch sampling_switch reference_driver cdac core} {
         source layout/$block.tcl
         load $block
         gds write build/layout/$block.gds

@@ -8,7 +8,7 @@ JOBS       ?= 2
 MAGIC      ?= magic
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
-BLOCKS     := comparator clock_buffer decision_latch sampling_switch reference_driver core
+BLOCKS     := comparator clock_buffer decision_latch sampling_switch reference_driver cdac core
 LAYOUT_GDS := $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 CORE_PNG   := doc/core_layout.png
 
@@ -38,6 +38,12 @@ gds:
 layout: gds
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/reference_driver.toml -j $(JOBS)
+	$(CAPM_CHECK)
+	$(SIGNOFF) run signoff/cdac.toml -j $(JOBS)
+
+# The project's own check of the kit's capm rules that signoff's DRC deck does
+# not run (capm.10 among them), from the kit's full KLayout deck on one thread
+CAPM_CHECK := $(PYTHON) layout/capm_check.py $(LAYOUT_DIR)/cdac.gds --out $(LAYOUT_DIR)/capm
 
 # ------------------------------------------------------------------------------
 # Picture for the documents
