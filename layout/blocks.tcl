@@ -4,14 +4,16 @@
 # ==============================================================================
 
 # Magic exits 0 after an uncaught script error, so every error is caught here
-# and turned into a failed exit. The core comes last, since it places the
-# blocks drawn before it.
+# and turned into a failed exit. Each level comes after the blocks that it
+# places, and the macro's abstract is written from its layout.
 if {[catch {
-    foreach block {comparator clock_buffer decision_latch sampling_switch reference_driver cdac core} {
+    foreach block {comparator clock_buffer decision_latch sampling_switch reference_driver cdac core fulsar} {
         source layout/$block.tcl
         load $block
         gds write build/layout/$block.gds
     }
+    load fulsar
+    lef write build/layout/fulsar.lef -hide
 } message]} {
     puts stderr "blocks.tcl: $message\n$::errorInfo"
     exit 1

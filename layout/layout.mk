@@ -1,6 +1,6 @@
 # ==============================================================================
 # layout.mk
-# Magic build of the drawn core and its sign-off
+# Magic build of the drawn blocks and macro, and their sign-off
 # ==============================================================================
 
 SIGNOFF    ?= signoff
@@ -8,9 +8,11 @@ JOBS       ?= 2
 MAGIC      ?= magic
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
-BLOCKS     := comparator clock_buffer decision_latch sampling_switch reference_driver cdac core
+BLOCKS     := comparator clock_buffer decision_latch sampling_switch reference_driver cdac core fulsar
 LAYOUT_GDS := $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
+MACRO_LEF  := $(LAYOUT_DIR)/fulsar.lef
 CORE_PNG   := doc/core_layout.png
+MACRO_PNG  := doc/macro_layout.png
 
 .PHONY: gds layout render
 
@@ -22,28 +24,31 @@ CORE_PNG   := doc/core_layout.png
 # runs from the project's root with relative paths and no terminal input.
 gds:
 	@test -f $(MAGIC_RC) || { echo "gds: no Magic startup file at $(MAGIC_RC)" >&2; exit 1; }
-	rm -f $(LAYOUT_GDS) $(LAYOUT_DIR)/magic.log
+	rm -f $(LAYOUT_GDS) $(MACRO_LEF) $(LAYOUT_DIR)/magic.log
 	mkdir -p $(LAYOUT_DIR)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/blocks.tcl \
 		< /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
 		|| { tail -20 $(LAYOUT_DIR)/magic.log >&2; exit 1; }
-	@for gds in $(LAYOUT_GDS); do \
-		test -s $$gds || { echo "gds: $$gds was not written" >&2; exit 1; }; \
+	@for view in $(LAYOUT_GDS) $(MACRO_LEF); do \
+		test -s $$view || { echo "gds: $$view was not written" >&2; exit 1; }; \
 	done
 
 # ------------------------------------------------------------------------------
-# Sign-off of the drawn core
+# Sign-off of the drawn blocks and the macro
 # ------------------------------------------------------------------------------
 
 layout: gds
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/reference_driver.toml -j $(JOBS)
-	$(CAPM_CHECK)
+	$(CAPM_CHECK) $(LAYOUT_DIR)/cdac.gds --out $(LAYOUT_DIR)/capm
+	$(CAPM_CHECK) $(LAYOUT_DIR)/fulsar.gds --out $(LAYOUT_DIR)/capm_macro
 	$(SIGNOFF) run signoff/cdac.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/macro.toml -j $(JOBS)
 
 # The project's own check of the kit's capm rules that signoff's DRC deck does
-# not run (capm.10 among them), from the kit's full KLayout deck on one thread
-CAPM_CHECK := $(PYTHON) layout/capm_check.py $(LAYOUT_DIR)/cdac.gds --out $(LAYOUT_DIR)/capm
+# not run (capm.10 among them), from the kit's full KLayout deck on one thread,
+# on the array alone and inside the macro
+CAPM_CHECK := $(PYTHON) layout/capm_check.py
 
 # ------------------------------------------------------------------------------
 # Picture for the documents
@@ -53,3 +58,4 @@ CAPM_CHECK := $(PYTHON) layout/capm_check.py $(LAYOUT_DIR)/cdac.gds --out $(LAYO
 render: gds
 	@test -n "$(PYTHON_EXE)" || { echo "render: PYTHON_EXE is not set" >&2; exit 1; }
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/core.gds $(CORE_PNG) --width 700
+	$(PYTHON_EXE) layout/render.py $(LAYOUT_DIR)/fulsar.gds $(MACRO_PNG) --width 1200
