@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 VIN     ?= 0.35
 CORNER  ?= tt_1v80_27
 
-.PHONY: all cdac requirements typ convert comparator model crossings test pytest signoff datasheet clean
+.PHONY: all cdac requirements typ convert comparator model power crossings test pytest signoff datasheet clean
 
 all: cdac logic gds
 
@@ -68,6 +68,20 @@ ifeq ($(SNDR),1)
 endif
 
 # ------------------------------------------------------------------------------
+# Power breakdown
+# ------------------------------------------------------------------------------
+
+# Charge per conversion by supply, block and phase at the three corners, on
+# the schematic because extraction renumbers the devices that the bench
+# probes, and the draw with the clock stopped at 27 C and 85 C on the
+# extracted core. Both go into the datasheet's power section.
+POWER_CORNERS := tt_1v80_27,ss_1v62_m20,ff_1v98_85
+
+power: all requirements
+	$(SIGNOFF) sim $(CONFIG) power --schematic --corner $(POWER_CORNERS) --out build/power/breakdown -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) power_idle --corner $(POWER_CORNERS) --at temp=27,85 --out build/power/idle -j $(JOBS)
+
+# ------------------------------------------------------------------------------
 # Corner crossings
 # ------------------------------------------------------------------------------
 
@@ -112,7 +126,8 @@ signoff: all requirements
 # Datasheet
 # ------------------------------------------------------------------------------
 
-# Written from the last sign-off run in build/signoff/, so make test comes first
+# The template is filled from the last sign-off runs in build/signoff/ and the
+# power runs in build/power/, so make test and make power come first
 datasheet: requirements
 	$(PYTHON) doc/datasheet.py
 
