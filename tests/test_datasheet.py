@@ -1,11 +1,10 @@
 # ==============================================================================
 # test_datasheet.py
-# Tests of the datasheet generator's readers
+# Tests of the datasheet filler and its readers
 # ==============================================================================
 
 import importlib.util
 import shutil
-import struct
 from pathlib import Path
 
 import pytest
@@ -24,6 +23,7 @@ def case(name):
 
 def write(folder, name, text):
     path = folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
 
@@ -38,7 +38,6 @@ def test_values_give_each_place():
     sigma = datasheet.Place("tt_1v80_27", (("cm", 0.45),), 0, "sigma of 30")
     assert values["comparator_offset_sigma"][sigma] == (2.5, "mV", "configured")
     assert values["converter_ripple"][datasheet.Place("tt_1v80_27", (), 2)][0] == 0.007
-    assert values["comparator_offset_drift"][datasheet.Place("tt_1v80_27", (("cm", 0.45),), 1)][0] == 1.25
 
 
 def test_values_cut_in_a_line_fail(tmp_path):
@@ -65,35 +64,14 @@ def test_values_missing_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Configuration and table.md
+# Configuration, pending and bench logs
 # ------------------------------------------------------------------------------
 
-def test_sample_rows_expect_every_sample():
-    row = datasheet.Row("fulsar", "ripple", "converter_ripple", "ripple_lsb", "max", 0.5, "LSB", "", False, 8, "",
-                        ["tt_1v80_27"], {})
-    places = datasheet.expected_places(row)
-    assert [place.sample for place in places] == list(range(1, 9))
-
-
-def test_table_matches_configuration():
+def test_configuration_gives_corners_and_rows():
     configuration = datasheet.read_configuration(CASES / "datasheet_limits.toml")
     assert list(configuration.corners) == ["tt_1v80_27", "ss_1v62_m20"]
-    table = datasheet.read_table(CASES / "datasheet_table.md")
-    status = datasheet.match_table("table.md", table, configuration.rows)
-    assert status == {"converter_error": "met on the schematic", "model_sndr_stretch": "not measured (stretch)"}
-
-
-def test_table_with_another_limit_fails():
-    configuration = datasheet.read_configuration(CASES / "datasheet_limits.toml")
-    configuration.rows[0].limit = 1.0
-    with pytest.raises(datasheet.DatasheetError, match="is not converter_error"):
-        datasheet.match_table("table.md", datasheet.read_table(CASES / "datasheet_table.md"), configuration.rows)
-
-
-def test_table_cut_in_a_row_fails(tmp_path):
-    path = write(tmp_path, "table.md", case("datasheet_table.md").rstrip()[:-30])
-    with pytest.raises(datasheet.DatasheetError, match="unparsed row"):
-        datasheet.read_table(path)
+    assert [row.name for row in configuration.rows] == ["converter_error", "model_sndr_stretch"]
+    assert configuration.rows[1].stretch and configuration.rows[1].kind == "min"
 
 
 def test_pending_item_without_reason_fails(tmp_path):
@@ -101,6 +79,36 @@ def test_pending_item_without_reason_fails(tmp_path):
     path = write(tmp_path, "pending", case("datasheet_pending.txt") + "fulsar:spec:logic_route\n")
     with pytest.raises(datasheet.DatasheetError, match="gives no reason"):
         datasheet.read_pending(path)
+
+
+def test_bench_figures_read_over_both_logs(tmp_path):
+    write(tmp_path, "run.log", case("datasheet_converter_run.log"))
+    shutil.copy(CASES / "datasheet_converter_post.log", tmp_path / "post.log")
+    figures = datasheet.bench_figures(tmp_path, ["logic_power_uw", "code_9"])
+    assert figures == {"logic_power_uw": 0.125, "code_9": 242}
+
+
+def test_bench_figure_printed_twice_fails(tmp_path):
+    write(tmp_path, "run.log", case("datasheet_converter_run.log") + "power_uw = 2.6\n")
+    with pytest.raises(datasheet.DatasheetError, match="power_uw 2 times"):
+        datasheet.bench_figures(tmp_path, ["power_uw"])
+
+
+def test_bench_figure_missing_fails(tmp_path):
+    write(tmp_path, "run.log", case("datasheet_converter_run.log").replace("hold_ns = 516\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="hold_ns 0 times"):
+        datasheet.bench_figures(tmp_path, ["hold_ns"])
+
+
+def test_bench_log_with_an_error_fails(tmp_path):
+    write(tmp_path, "run.log", case("datasheet_converter_run.log") + "Error: no such vector\n")
+    with pytest.raises(datasheet.DatasheetError, match="reported an error"):
+        datasheet.bench_figures(tmp_path, ["power_uw"])
+
+
+def test_bench_without_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="holds none of"):
+        datasheet.bench_figures(tmp_path, ["power_uw"])
 
 
 # ------------------------------------------------------------------------------
@@ -111,23 +119,13 @@ def test_model_corner_printout():
     run = datasheet.read_model_log(CASES / "datasheet_model_corner.log", mismatch=False)
     assert run.offsets_mv == {0.45: 0.02, 0.06: 0.018, 0.008: 0.016}
     assert run.noises_mv[0.008] == 0.13
-    assert run.delays[0.01].times_ns == [30.0, 26.0, 23.0]
-    assert run.delays[0.45].tau_ns == 0.9
-    assert run.model_codes[-1] == 141
-    assert run.figures["sndr_db"] == 48.5
+    assert run.delays[0.01][1] == [30.0, 26.0, 23.0]
+    assert run.delays[0.45][3] == 0.9
 
 
 def test_model_sample_printout():
     run = datasheet.read_model_log(CASES / "datasheet_model_sample.log", mismatch=True)
-    assert run.figures == {"dnl_lsb": 0.2, "inl_lsb": 0.4}
     assert run.offsets_mv[0.45] == 2.5
-
-
-def test_model_printout_cut_short_fails(tmp_path):
-    text = case("datasheet_model_corner.log")
-    path = write(tmp_path, "command.log", text[:text.index("enob_bits")])
-    with pytest.raises(datasheet.DatasheetError, match="enob_bits 0 times"):
-        datasheet.read_model_log(path, mismatch=False)
 
 
 def test_model_printout_cut_before_figures_fails(tmp_path):
@@ -143,94 +141,111 @@ def test_model_garbled_line_fails(tmp_path):
         datasheet.read_model_log(path, mismatch=False)
 
 
-def test_model_missing_codes_fail(tmp_path):
-    path = write(tmp_path, "command.log", case("datasheet_model_corner.log").replace(" 115 141", ""))
-    with pytest.raises(datasheet.DatasheetError, match="8 codes on the model"):
-        datasheet.read_model_log(path, mismatch=False)
-
-
 # ------------------------------------------------------------------------------
-# Converter bench
+# Template
 # ------------------------------------------------------------------------------
 
-def converter_folder(tmp_path, run_text=None):
-    write(tmp_path, "run.log", run_text if run_text is not None else case("datasheet_converter_run.log"))
-    shutil.copy(CASES / "datasheet_converter_post.log", tmp_path / "post.log")
-    return tmp_path
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project root with one configuration and its run under build/signoff/fulsar."""
+    monkeypatch.setattr(datasheet, "commit_of", lambda root: "abc1234")
+    root = tmp_path / "project"
+    write(root, "signoff/fulsar.toml", case("datasheet_limits.toml"))
+    write(root, "signoff/pending", case("datasheet_pending.txt"))
+    run = root / "build" / "signoff" / "fulsar"
+    values = [line for line in case("datasheet_values.csv").splitlines(keepends=True)
+              if line.startswith(("row,", "converter_error,"))]
+    write(run, "spec/values.csv", "".join(values))
+    write(run, "report.json", case("datasheet_report.json"))
+    for corner in ("tt_1v80_27", "ss_1v62_m20"):
+        write(run, f"spec/converter/{corner}/run.log", case("datasheet_converter_run.log"))
+        shutil.copy(CASES / "datasheet_converter_post.log", run / f"spec/converter/{corner}/post.log")
+    return root
 
 
-def test_converter_run(tmp_path):
-    run = datasheet.read_converter(converter_folder(tmp_path))
-    assert run.applied_lsb[:2] == [-114.5, 114.5]
-    assert run.frame_codes[:2] == [13, 242]
-    assert run.inputs_lsb[0] == -114.5 and run.codes[0] == 13
-    assert (run.power_uw, run.logic_power_uw) == (2.5, 0.125)
+def fill(root, template):
+    path = write(root, "doc/template.rst", template)
+    return datasheet.write_datasheet(path, root / "build", root / "out", root)[0].read_text()
 
 
-def test_converter_run_cut_short_fails(tmp_path):
-    text = case("datasheet_converter_run.log")
-    folder = converter_folder(tmp_path, text[:text.index("frames_read")])
-    with pytest.raises(datasheet.DatasheetError, match="cut short"):
-        datasheet.read_converter(folder)
+def test_marks_are_filled(project):
+    text = fill(project, ".. banner\n\nSection\n=======\n\nThe worst is {{worst signoff/fulsar converter_error}}, "
+                         "from {{run signoff/fulsar}} ({{verdicts signoff/fulsar}}).\n\n{{rows signoff/fulsar}}\n\n"
+                         "{{figures signoff/fulsar converter power_uw,logic_power_uw}}\n\n"
+                         "The core covers {{figure signoff/fulsar core.area_um2}} um2.\n\n{{checks signoff/fulsar}}\n\n"
+                         "{{open signoff/fulsar}}\n")
+    assert "The worst is 0.410 LSB at ss_1v62_m20, from the sign-off run of commit abc1234" in text
+    assert "(fulsar OPEN)" in text
+    assert "     - 0.380\n     - 0.410\n     - met" in text
+    assert "   * - ``logic_power_uw``\n     - uW\n     - 0.125\n     - 0.125" in text
+    assert "covers 2433 um2" in text
+    assert "68 devices and 11 ports match" in text
+    assert "stretch row, not built yet: 49 dB SNDR on the model" in text
+    assert ".. banner" not in text and "{{" not in text
 
 
-def test_converter_without_post_fails(tmp_path):
-    folder = converter_folder(tmp_path)
-    (folder / "post.log").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="post.log can't be read"):
-        datasheet.read_converter(folder)
+def test_converter_plot_is_written(project):
+    fill(project, "{{plot converter signoff/fulsar Codes against input.}}\n")
+    assert (project / "out" / "converter_codes.png").stat().st_size > 1000
 
 
-# ------------------------------------------------------------------------------
-# GDS size
-# ------------------------------------------------------------------------------
-
-def gds_record(kind, body=b""):
-    return struct.pack(">HBB", 4 + len(body), kind, 0) + body
+def test_unreplaced_mark_fails(project):
+    with pytest.raises(datasheet.DatasheetError, match="line 3: a mark is left unreplaced"):
+        fill(project, "Text\n\n{{rows signoff/fulsar\n")
 
 
-def gds_real(value):
-    """Eight-byte GDS real of a positive value."""
-    exponent = 64
-    while value >= 1:
-        value /= 16
-        exponent += 1
-    while value < 1 / 16:
-        value *= 16
-        exponent -= 1
-    return bytes([exponent]) + int(value * 2 ** 56).to_bytes(7, "big")
+def test_unknown_mark_fails(project):
+    with pytest.raises(datasheet.DatasheetError, match="unknown mark"):
+        fill(project, "{{table signoff/fulsar}}\n")
 
 
-def small_gds():
-    """One 43.6 um by 55.8 um box at a database unit of 1 nm."""
-    box = struct.pack(">10i", 0, 0, 43600, 0, 43600, 55800, 0, 55800, 0, 0)
-    return (gds_record(0x00, b"\x02\x58") + gds_record(0x01, bytes(24)) + gds_record(0x02, b"box\x00")
-            + gds_record(0x03, gds_real(1e-3) + gds_real(1e-9)) + gds_record(0x05, bytes(24))
-            + gds_record(0x06, b"flat") + gds_record(0x08) + gds_record(0x0D, b"\x00\x01")
-            + gds_record(0x0E, b"\x00\x00") + gds_record(0x10, box) + gds_record(0x11)
-            + gds_record(0x07) + gds_record(0x04))
+def test_block_mark_inside_a_sentence_fails(project):
+    with pytest.raises(datasheet.DatasheetError, match="inside a sentence"):
+        fill(project, "See {{rows signoff/fulsar}} here.\n")
 
 
-def test_gds_size(tmp_path):
-    path = tmp_path / "flat.gds"
-    path.write_bytes(small_gds())
-    width, height = datasheet.read_gds_size(path)
-    assert width == pytest.approx(43.6) and height == pytest.approx(55.8)
+def test_mark_with_wrong_arguments_fails(project):
+    with pytest.raises(datasheet.DatasheetError, match="wrong number of arguments"):
+        fill(project, "{{checks}}\n")
 
 
-def test_gds_cut_short_fails(tmp_path):
-    path = tmp_path / "flat.gds"
-    path.write_bytes(small_gds()[:-10])
-    with pytest.raises(datasheet.DatasheetError, match="cut short|past the end"):
-        datasheet.read_gds_size(path)
+def test_mark_of_a_missing_bench_fails(project):
+    with pytest.raises(datasheet.DatasheetError, match="holds no run of the bench"):
+        fill(project, "{{figures signoff/fulsar settling error_lsb}}\n")
 
 
-# ------------------------------------------------------------------------------
-# Whole generator
-# ------------------------------------------------------------------------------
+def test_mark_of_a_missing_figure_fails(project):
+    with pytest.raises(datasheet.DatasheetError, match="gives the figure gain_error 0 times"):
+        fill(project, "{{figures signoff/fulsar converter gain_error}}\n")
 
-def test_empty_run_folder_fails_and_names_the_file(tmp_path, capsys):
-    assert datasheet.main(["--runs", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
-    error = capsys.readouterr().err
-    assert "values.csv can't be read" in error
+
+def test_garbled_report_fails(project):
+    write(project, "build/signoff/fulsar/report.json", case("datasheet_report.json")[:-20])
+    with pytest.raises(datasheet.DatasheetError, match="not valid JSON"):
+        fill(project, "{{rows signoff/fulsar}}\n")
+
+
+def test_report_without_a_row_item_fails(project):
+    write(project, "build/signoff/fulsar/report.json",
+          case("datasheet_report.json").replace('"name": "converter_error"', '"name": "converter"'))
+    with pytest.raises(datasheet.DatasheetError, match="no spec item converter_error"):
+        fill(project, "{{rows signoff/fulsar}}\n")
+
+
+def test_failed_fill_writes_nothing(project):
+    with pytest.raises(datasheet.DatasheetError):
+        fill(project, "{{rows signoff/fulsar}}\n\n{{rows signoff/missing}}\n")
+    assert not (project / "out" / "datasheet.rst").exists()
+
+
+def test_empty_build_folder_fails_and_names_the_file(tmp_path, capsys):
+    template = write(tmp_path, "template.rst", "{{rows signoff/fulsar}}\n")
+    assert datasheet.main(["--build", str(tmp_path), "--template", str(template), "--out", str(tmp_path / "doc")]) == 1
+    assert "values.csv can't be read" in capsys.readouterr().err
     assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+def test_committed_template_has_only_valid_marks():
+    lines = (ROOT / "doc" / "datasheet_template.rst").read_text().splitlines()
+    marks = datasheet.Filler(None).marks(lines)
+    assert sum(1 for _, _, block, _ in marks if block) > 20
