@@ -9,8 +9,17 @@ namespace eval fulsar {
 
 namespace import ::primitives::*
 
-variable banks   {6 5 4 3 2 1 0 d}
-variable drivers {6 8 5 4 4 2 3 1 2 1 1 1 0 1 d 1}
+# Each bank's bus pin on the array and its drivers, one for eight units
+variable banks {
+    6  b6  8
+    5  b5  4
+    4  b4  2
+    3  b3  1
+    2  b2  1
+    1  b1  1
+    0  b0  1
+    d  bd  1
+}
 
 # Every x of the positive half is drawn through here, so the negative half is
 # its mirror image about the macro's axis
@@ -65,11 +74,9 @@ proc pad_centre {block name x y {orientation ""}} {
 # crowd each other abut instead, and the row must stay under its array.
 proc driver_groups {array_x driver_width row_end} {
     variable banks
-    variable drivers
     set wanted {}
-    foreach bank $banks {
-        lassign [pad_centre cdac b$bank $array_x 0] pin_x
-        set count [dict get $drivers $bank]
+    foreach {bank bus count} $banks {
+        lassign [pad_centre cdac $bus $array_x 0] pin_x
         lappend wanted [list $pin_x $bank $count]
     }
 
