@@ -116,11 +116,31 @@ test: requirements all pytest signoff
 pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
+# The converter's configuration takes most of the run, so it goes side by side
+# with the drawn blocks' configurations, which run one after another on the
+# cores left over. Each log is printed whole once both lanes are done.
+MAIN_CONFIG  := signoff/fulsar.toml
+BLOCK_CONFIGS = $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+BLOCK_JOBS   ?= 2
+MAIN_JOBS    ?= $(shell expr $(JOBS) - $(BLOCK_JOBS) \| 1)
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: all requirements
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	@$(SIGNOFF) run $(MAIN_CONFIG) -j $(MAIN_JOBS) > $(SIGNOFF_LOGS)/fulsar.log 2>&1 & main=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j $(BLOCK_JOBS) > $(SIGNOFF_LOGS)/$$name.log 2>&1 \
+			|| echo $$config >> $(SIGNOFF_LOGS)/failed; \
+	done; \
+	wait $$main || echo $(MAIN_CONFIG) >> $(SIGNOFF_LOGS)/failed; \
+	for config in $(CONFIGS); do \
+		echo; echo "signoff run $$config"; \
+		cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	if [ -s $(SIGNOFF_LOGS)/failed ]; then \
+		echo; echo "signoff failed on:"; cat $(SIGNOFF_LOGS)/failed; exit 1; \
+	fi
 
 # ------------------------------------------------------------------------------
 # Datasheet
