@@ -2,9 +2,6 @@
 * logic.inc
 * Conversion control in d_cosim with its bridges
 * ==============================================================================
-* Expects the nodes clk, rst_n and outp, the logic supply vddd and the
-* parameter vdd. Drives sample, en, dacp6..dacp0 and dacn6..dacn0 through kit
-* buffers, and code7..code0 and eoc as logic levels.
 
 * ------------------------------------------------------------------------------
 * Inputs

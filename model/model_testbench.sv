@@ -5,10 +5,6 @@
 
 `timescale 1ns / 1ps
 
-// Plusargs: +sine, +ramp or +inputs=FILE (one differential voltage a line,
-// each held for one frame), with +frames=N, +output=FILE and optionally
-// +step_ns=T, the input update step, which must divide 500 ns. The sine is coherent, bin 383 of 4096 at -0.5 dBFS; the ramp
-// runs 1 % past both ends of the range over the record.
 module model_testbench;
 
     localparam real PERIOD_NS   = 1000.0;
@@ -83,7 +79,8 @@ module model_testbench;
         if (!$value$plusargs("frames=%d", frames) || !$value$plusargs("output=%s", output_path))
             $fatal(1, "model testbench: +frames and +output are needed");
 
-        // The inputs step on a grid that misses the clock edges
+        // The inputs step on a grid that misses the clock edges, so the step
+        // must divide 500 ns.
         if (!$value$plusargs("step_ns=%f", step_ns))
             step_ns = 50.0;
 
