@@ -143,7 +143,7 @@ def main():
             lsb = 2 * corner.vref / 256
             inputs = converter_inputs()
             (folder / "inputs.txt").write_text("".join(f"{value * lsb:.9g}\n" for value in inputs))
-            model_codes, _ = run_model(binary, folder, "dc", DC_FRAMES, [f"+inputs={folder / 'inputs.txt'}"])
+            model_codes, _ = run_model(binary, folder, "dc", DC_FRAMES, [f"+inputs={folder / 'inputs.txt'}", "+noiseless"])
             transistor_codes = run_transistors(corner)
             print("codes on transistors: " + " ".join(map(str, transistor_codes)))
             print("codes on the model:   " + " ".join(map(str, model_codes)))

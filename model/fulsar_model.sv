@@ -73,7 +73,14 @@ module fulsar_model #(
         `include "model_parameters.svh"
     endtask
 
-    initial load_parameters();
+    // The DC record that is compared with the transistors runs with +noiseless,
+    // because transistors are silent in a transient.
+    initial begin
+        load_parameters();
+        if ($test$plusargs("noiseless"))
+            for (int i = 0; i < POINTS; i++)
+                noise[i] = 0.0;
+    end
 
     // -------------------------------------------------------------------------
     // Conversion control
