@@ -90,7 +90,7 @@ power: all requirements
 # target fails on any of them. The offset takes two mismatch samples, the
 # fewest that signoff sim draws.
 CROSSINGS        := signoff/crossings/crossings.toml
-CROSSING_CORNERS := ss_1v62_m20,ff_1v62_85,ss_1v62_m20_rc_low,ff_1v98_m20_rc_high
+CROSSING_CORNERS := ss_1v62_m20,ss_1v62_85,ff_1v62_85,ss_1v62_m20_rc_low,ff_1v98_m20_rc_high
 
 crossings: all requirements
 	@rm -rf build/crossings; \
