@@ -86,7 +86,34 @@ def run(command, log):
     return result.stdout
 
 
-def main():
+def write_activity(folder, path):
+    """VCD of sar_control over the random run, from which the flow takes the routed logic's power."""
+    top, parameters, sources = BUILDS["rough"]
+    binary = folder / "activity.vvp"
+    run(["iverilog", "-g2012", "-I", parameters, "-s", top, "-o", str(binary), *sources],
+        folder / "activity_compile.log")
+    _, plusarg, checks, end = RUNS["random"]
+    output = run(["vvp", "-n", str(binary), plusarg, f"+activity={path}"], folder / "activity.log")
+    read_log(output, checks, end)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"the random run wrote no activity to {path}")
+
+
+def main(arguments=()):
+    # --activity FILE writes only the VCD that the flow reads
+    if arguments and (len(arguments) != 2 or arguments[0] != "--activity"):
+        print(f"logic_bench: unknown arguments {arguments}", file=sys.stderr)
+        return 2
+    if arguments:
+        path = Path(arguments[1]).resolve()
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write_activity(path.parent, path)
+        except (OSError, BenchError) as error:
+            print(f"logic_bench: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench" / "run").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     totals = {"failures": 0, "unknown_outputs": 0}
@@ -113,4 +140,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -318,7 +318,7 @@ module logic_testbench;
 
     localparam int ENDS = 6;
 
-    string run;
+    string run, activity_path;
     real   ends [0:ENDS-1];
 
     initial begin
@@ -336,6 +336,12 @@ module logic_testbench;
         // Run named by +run=directed, random or reset
         if (!$value$plusargs("run=%s", run))
             $fatal(1, "no +run= given");
+
+        // Switching activity of the control for the flow's power report
+        if ($value$plusargs("activity=%s", activity_path)) begin
+            $dumpfile(activity_path);
+            $dumpvars(0, model.control);
+        end
 
         #1225 rst_n = 1'b1;
         @(posedge clk);
