@@ -111,7 +111,7 @@ crossings: all requirements
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: requirements all pytest signoff
+test: requirements all pytest capm signoff
 
 pytest: requirements
 	$(PYTHON) -m pytest -q tests

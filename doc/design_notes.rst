@@ -320,6 +320,71 @@ hold of ``comp`` is checked against the rising edge half a period before its
 launch, so its hold slack stays near 500 ns either way, and the bound matters
 only to a clock tree that moves the capture edge by that much.
 
+1.16 Driver wells between abutted cells
+---------------------------------------
+
+The first reference driver cell was clean in DRC alone, but three abutted
+copies failed nwell.2a. The cell's full-width well started 0.1 um above the
+well that the kit's generator draws around the pull-up, and abutment turned
+that step into a 1.11 um notch between neighbours, under the 1.27 um
+spacing. The well's lower edge is now level with the generator's well
+(y = 2.9 um), and a row of copies is clean in Magic's full rules. That row
+check was run by hand on three copies and is not part of the sign-off.
+
+1.17 capm rules of the kit's KLayout deck
+-----------------------------------------
+
+The first project check ran every capm rule of the kit's full KLayout deck
+on the array and found 32 capm.2b errors, all on the met2 bank buses under
+the plates. That deck names the layers one level down in capm.2b, 3, 4, 5
+and 11 (met2 for met3, via2 for via3, via1 for via2), so a met2 bus under a
+met3 plate reads as an error. signoff's own deck holds capm.1 to 5 and
+capm.11 on the right layers. The project's check therefore runs only the
+rules that signoff's deck lacks, capm.6, 7, 8 and 10, and the buses stay
+under the plates as planned. On a scratch copy of the array with a met1
+strip ending under a plate (not kept), capm.10 reported 3 errors and the
+check exited 1.
+
+1.18 Bank weights of the extracted array
+----------------------------------------
+
+The weight measurement first refused the extracted array at tt_1v80_27,
+because signoff sets the cap corner to ``typ`` there and the kit names its
+nominal parameter file ``nom``. It also refused the two resistors that
+extraction puts on the substrate node. ``typ`` now maps to the nominal
+figures, any other unknown name still fails, and resistors below 1 Gohm
+join their nets while the 1e15 ohm anchor is left open. Magic extracts about
+4.3 fF between the top plate and each unit's own bus, 5.7 % of the unit.
+It is nearly the same for every unit, so the ratio to the array's own unit
+takes it as gain, and what remains is +0.0065 LSB on bank 0 at the field's
+centre and -0.008 LSB on bank 6 (``signoff run signoff/cdac.toml``).
+
+1.19 Open via3 in the first macro
+---------------------------------
+
+The first macro failed LVS with VREF, topp and topn open: the two driver
+rows' wells, sources and n-taps formed their own nets, and the top plates'
+runs reached no array. Every break was a via3, drawn as a 0.2 um square,
+for which Magic writes no cut, so each met4 run floated. The via3 is now
+drawn as a 0.32 um contact area, which gives the 0.2 um cut. The next run
+failed met3.6, because the stacks of via2 and via3 leave a 0.4 um met3
+landing with no wire (0.16 um2 against 0.24 um2), and the single drivers'
+inputs had a via2 and a zero-length track. The via3 landing is now 0.5 um
+square, and a bank with one driver takes its input straight down to its
+pin. ``signoff run signoff/macro.toml`` then passed DRC, LVS and the LEF
+check.
+
+1.20 Obstructions and size of the abstract
+------------------------------------------
+
+The first LEF written by Magic had no met5 obstruction over the arrays,
+because the kit's generators leave the obstruction layers locked and the
+paint of ``obsm5`` did nothing. The script unlocks ``obsm5`` before it
+paints. The first abstract was also twice the macro's size, because the
+boundary was read back from the box while Magic snapped to lambda. It is
+now read with the internal snap, and the LEF gives 403.22 um by 112.6 um,
+the drawn boundary.
+
 2 Corner Crossings
 ==================
 

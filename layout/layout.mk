@@ -14,7 +14,7 @@ MACRO_LEF  := $(LAYOUT_DIR)/fulsar.lef
 CORE_PNG   := doc/core_layout.png
 MACRO_PNG  := doc/macro_layout.png
 
-.PHONY: gds layout render
+.PHONY: gds capm layout render
 
 # ------------------------------------------------------------------------------
 # GDS from the scripts alone
@@ -37,18 +37,18 @@ gds:
 # Sign-off of the drawn blocks and the macro
 # ------------------------------------------------------------------------------
 
-layout: gds
+layout: gds capm
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/reference_driver.toml -j $(JOBS)
-	$(CAPM_CHECK) $(LAYOUT_DIR)/cdac.gds --out $(LAYOUT_DIR)/capm
-	$(CAPM_CHECK) $(LAYOUT_DIR)/fulsar.gds --out $(LAYOUT_DIR)/capm_macro
 	$(SIGNOFF) run signoff/cdac.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/macro.toml -j $(JOBS)
 
 # The project's own check of the kit's capm rules that signoff's DRC deck does
 # not run (capm.10 among them), from the kit's full KLayout deck on one thread,
 # on the array alone and inside the macro
-CAPM_CHECK := $(PYTHON) layout/capm_check.py
+capm: gds
+	$(PYTHON) layout/capm_check.py $(LAYOUT_DIR)/cdac.gds --out $(LAYOUT_DIR)/capm
+	$(PYTHON) layout/capm_check.py $(LAYOUT_DIR)/fulsar.gds --out $(LAYOUT_DIR)/capm_macro
 
 # ------------------------------------------------------------------------------
 # Picture for the documents

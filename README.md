@@ -125,11 +125,12 @@ the make targets that need them.
 | `make typ` | runs the whole converter on transistors at 27 °C and 1.8 V and prints the codes for ten DC inputs |
 | `make convert VIN=0.35 CORNER=ss_1v62_m20` | runs one conversion and prints the code and each comparator decision time |
 | `make comparator` | runs the noise, offset and delay benches |
-| `make gds` | builds the core's layout from the Magic scripts into `build/layout/` |
-| `make layout` | builds the layout, then runs DRC, LVS, extraction and the core's own row (`signoff run signoff/core.toml`) |
-| `make render` | draws `doc/core_layout.png` from the layout (needs `PYTHON_EXE` with the klayout module) |
+| `make gds` | builds every drawn block and the macro from the Magic scripts into `build/layout/`, with the macro's LEF `build/layout/fulsar.lef` |
+| `make layout` | builds the layout, then runs DRC, LVS, extraction and the own row of the core, the driver, the array and the macro (`signoff run` of their configurations), and the project's own check of the kit's capm rules on the array and the macro |
+| `make render` | draws `doc/core_layout.png` and `doc/macro_layout.png` from the layout (needs `PYTHON_EXE` with the klayout module) |
 | `make model SNDR=1` | fits the real-number model at tt_1v80_27, runs it on the coherent 9.351 kHz sine at -0.5 dBFS (bin 383 of 4096) and prints SNDR, SFDR and ENOB and the path of the spectrum plot |
-| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff/` (run `make test` first) |
+| `make power` | runs the charge breakdown by supply, block and phase on the schematic and the draw with the clock stopped, into `build/power/` |
+| `make datasheet` | fills `doc/datasheet.rst` and its plots from the hand-written `doc/datasheet_template.rst` and the last runs in `build/signoff/` and `build/power/` (run `make test` and `make power` first) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make test` | builds everything from source, then runs pytest and `signoff run` on each configuration in `signoff/` |
 
@@ -144,9 +145,12 @@ following table.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/fulsar.toml` | models | every row of the specification, with the extracted core, the model and the logic, and the faults tail_length (through the layout build), dac_bits_crossed and pointer_direction |
+| `signoff/fulsar.toml` | models | every row of the specification, with the converter on the extracted macro, the comparator on the extracted core, the model and the logic, and the faults tail_length and dac_bits_crossed (both through the layout build) and pointer_direction |
 | `signoff/fulsar_schematic.toml` | models | the offset sigma and drift with the core on its schematic |
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its decision time, and the fault pair_gate |
+| `signoff/cdac.toml` | analog | DRC, LVS and extraction of one capacitor array, its worst bank weight error, and the fault unit_bank_joined |
+| `signoff/reference_driver.toml` | analog | DRC, LVS and extraction of one reference driver and its settling on eight units |
+| `signoff/macro.toml` | analog | DRC, LVS, extraction and LEF of the whole analog macro, and its top-plate parasitic |
 
 ## 4 Files
 
@@ -155,12 +159,12 @@ The project is laid out as in the following table.
 | path | contents |
 |---|---|
 | `circuit/` | one block a file: comparator, clock buffer, decision latch, sampling switch, core, cdac (typed out by `cdac.py`), reference driver and the top level `fulsar.spice` |
-| `layout/` | one Magic Tcl file a drawn block, shared drawing primitives, `core.tcl`, the build driver `blocks.tcl`, `layout.mk` and `render.py` |
+| `layout/` | one Magic Tcl file a drawn block, shared drawing primitives, `core.tcl`, the macro `fulsar.tcl`, the build driver `blocks.tcl`, `layout.mk`, the capm check `capm_check.py` and `render.py` |
 | `logic/` | `sar_control.sv`, the one-vector d_cosim shell and its Verilator build |
 | `model/` | the real-number model `fulsar_model.sv` around `sar_control.sv`, its record testbench, the logic's self-checking testbench and reset test, and the ideal parameter set |
 | `flow/` | `config.mk`, `constraint.sdc`, the post-clock-tree hook and `flow.py`, which takes the control through the stock OpenROAD flow on sky130hd |
 | `bench/` | plain ngspice decks and their includes |
-| `fulsar/` | Python measurements (log reading, linearity, ripple, SNDR, code-density DNL, worst corner), the noise bench's pair finder, the model fit and the model and logic benches, with pytest tests in `tests/` |
+| `fulsar/` | Python measurements (log reading, linearity, ripple, SNDR, code-density DNL, worst corner, bank weights of an extracted array), the noise bench's pair finder, the deck composer, the model fit and the model and logic benches, with pytest tests in `tests/` |
 | `signoff/` | configurations, the copied limits, the open items and the crossing configuration |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its generator, design review findings, design notes, the layout picture and the datasheet's plots |
+| `doc/` | the datasheet, its hand-written template and its filler, design review findings, design notes, the layout pictures and the datasheet's plots |
