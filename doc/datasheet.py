@@ -203,6 +203,22 @@ def read_report(path):
     return report
 
 
+def read_table_status(path):
+    """The status that signoff's own table gives each row, by its about text, kind and limit."""
+    found = {}
+    lines = [line for line in read_text(path).splitlines() if line.startswith("|")]
+    if len(lines) < 2 or not lines[0].startswith("| Row | Limit |"):
+        raise DatasheetError(f"{path} is not signoff's table of rows")
+    for index, line in enumerate(lines[2:], start=3):
+        fields = [field.strip() for field in line.strip("|").split("|")]
+        match = re.fullmatch(r"at (least|most) (\S+)", fields[1]) if len(fields) == 8 else None
+        if not match:
+            raise DatasheetError(f"{path}, row {index}: unparsed line {line!r}")
+        kind = "min" if match[1] == "least" else "max"
+        found[(fields[0], kind, number(match[2], f"{path}, row {index}"))] = fields[7]
+    return found
+
+
 def read_pending(path):
     """Open items as (key, reason), in the order listed."""
     items = []
@@ -324,7 +340,17 @@ def read_run(folder, root=ROOT):
     if unknown:
         raise DatasheetError(f"{folder}: values.csv holds rows {sorted(unknown)} that the configuration lacks")
     status = {}
+    table = None
     for row in configuration.rows:
+        # A met stretch row is no item of the report, so its status is read
+        # from signoff's own table
+        if row.name not in items and row.stretch:
+            table = table if table is not None else read_table_status(folder / "spec" / "table.md")
+            key = (row.about, row.kind, row.limit)
+            if key not in table:
+                raise DatasheetError(f"{folder}/spec/table.md has no row '{row.about}' with its limit {row.limit:g}")
+            status[row.name] = table[key]
+            continue
         if row.name not in items:
             raise DatasheetError(f"{folder}/report.json has no spec item {row.name}")
         if any(unit != row.unit for _, unit, _ in values.get(row.name, {}).values()):

@@ -400,9 +400,9 @@ period leaves the previous one in the latch. Under a mismatch sample only the
 bank steps, sampling terms and offset are fitted again, and the model runs
 without comparator noise.
 
-The bank steps are fitted from a run of the whole top level with the real
-drivers, both arrays and the core in reset, so the top-plate parasitic is
-carried as a gain error. The spectrum is taken from a coherent record of 4096
+The bank steps are fitted from a run of the extracted macro with its real
+drivers, both arrays and the core in reset, so the top-plate parasitic and
+every extracted coupling are carried in the bank steps. The spectrum is taken from a coherent record of 4096
 samples at bin 383 (9.351 kHz at -0.5 dBFS), and the DNL and INL from the code
 density of a ramp that runs 1 % past both ends of the range. The agreement
 record runs without comparator noise.
@@ -469,14 +469,47 @@ the following tables.
 10.4 Macro
 ----------
 
-The macro places the core, both arrays and both driver rows, mirrored about
-the core's vertical axis, so the topp and topn runs match. Its checks and its
-own row, the top-plate parasitic of the extracted macro against its array,
-are given in the following tables.
+The macro places the core between the two arrays, which are mirror images
+about the core's vertical axis, so the topp and topn runs have the same
+length, layers and neighbours. A row of nineteen drivers sits under each
+array, each bank's drivers under its bus. It covers
+{{figure signoff/macro fulsar.area_um2}} um2 (403.22 um by 112.6 um). The
+logic pins are on met2 and met3 along the bottom edge, vinp, vref and vinn
+along the top edge (met3, met4 and met3), and vdda and vssa are met3 straps
+at the bottom edge on both sides of the core. topp and topn are labelled
+inside on their met4 runs.
+
+The macro's views are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Source
+   * - GDS
+     - ``build/layout/fulsar.gds``, built by ``make gds`` from ``layout/fulsar.tcl`` and the block scripts
+   * - LEF
+     - ``build/layout/fulsar.lef``, written by Magic from the layout, with OBS over every routed layer and met5 over both arrays
+   * - Schematic
+     - ``circuit/fulsar.spice``, which includes its blocks
+   * - Extracted SPICE
+     - ``build/extracted/fulsar.spice``, from ``signoff extract signoff/macro.toml fulsar``
+   * - Model
+     - ``model/fulsar_model.sv``, fitted at each corner from the extracted macro
+
+Its checks and its own row, the top-plate parasitic of the extracted macro
+against its array from the sum of the bank steps, are given in the following
+tables.
 
 {{checks signoff/macro}}
 
 {{rows signoff/macro}}
+
+.. figure:: macro_layout.png
+   :width: 100%
+
+   Layout of the analog macro, the positive array on the left.
 
 11 Stability and Start-up
 =========================

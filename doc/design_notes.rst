@@ -385,6 +385,68 @@ boundary was read back from the box while Magic snapped to lambda. It is
 now read with the internal snap, and the LEF gives 403.22 um by 112.6 um,
 the drawn boundary.
 
+1.21 Model noise in the agreement record
+----------------------------------------
+
+The agreement record compared a model that adds comparator noise to every
+decision with transistors that are silent in transient. At tt_1v80_27 one of
+the ten inputs, which the 1 % gain puts near a transition, flipped, and the
+figure sat at its 1 LSB limit. The ten-input record now runs the model with
+``+noiseless``, which zeroes its noise table, and the sine and the ramp keep
+the noise. ``signoff sim`` of the model bench then gave 0 LSB at tt_1v80_27,
+ss_1v62_m20 and ff_1v98_85, with the codes 12, 243, 37, 218, 63, 192, 89,
+166, 115 and 140 on both sides at every corner.
+
+1.22 Comparator offset under a supply step
+------------------------------------------
+
+The converter ripple figure can't see the comparator, whose tail and pair
+well ride on VDDA. ``bench/comparator_supply.sp`` searches one sample's
+offset at 0.45 V and 0.01 V, undisturbed and under a 50 mV VDDA droop,
+static and as a 5 ns edge 5 ns into the integration of about 18 ns. Its
+first cut failed with "RHS nominal invalid", because a vector first made by
+``let`` after a ``tran`` lives in that run's plot and is lost at the next
+``tran``. Every vector that the search loops keep is now made before the
+first transient. The disturbed searches cover only 2 mV each side of the
+undisturbed offset, which keeps a sample to about 20 s. Over 30 samples at
+tt_1v80_27 (``signoff sim`` before CI) the largest change was 0.359 mV, from
+the edge at 0.01 V, and the static droop moved no offset by more than
+0.11 mV.
+
+1.23 VDDA current from fast and hot to slow and cold
+----------------------------------------------------
+
+``make power`` integrates the current of every device of the schematic
+converter over whole conversions. Most of the steep fall of the VDDA
+current from ff_1v98_85 to ss_1v62_m20 comes from the comparator's output
+inverters, which draw 15.5 pC a conversion at ff_1v98_85, 2.4 pC at
+tt_1v80_27 and 0.04 pC at ss_1v62_m20. The weak tail makes the latch node
+that ends high rise slowly, so it crosses the inverter's switching region
+slowly, and at 1.98 V both devices of the inverter conduct over a wide
+range. At 1.62 V and -20 C their thresholds add up to about the supply, so
+they are hardly ever on together. That reading of the thresholds was not
+simulated. The tail's charge changes far less (10.4, 7.2 and 5.3 pC at
+ff_1v98_85, tt_1v80_27 and ss_1v62_m20), and the reset devices return 4.5
+to 7.5 pC of it. In the bench's control blocks ``<`` and ``>`` are taken as
+redirections and ``meas ... integ`` fails on vectors made by ``let``, so
+the phase masks use ``lt``, ``gt`` and ``floor()`` and the charges
+``integ()``.
+
+1.24 Power of the routed control
+--------------------------------
+
+The routed ``sar_control`` draws 3.95 uW at the kit's typical Liberty
+(tt_025C_1v80) with its extracted parasitics and the activity of the logic
+bench's 2000-frame random run at 1 MHz (``python3 flow/flow.py`` before CI),
+of which 1.72 uW is in the flip-flops, 1.42 uW in the clock tree and
+0.81 uW in the gates between. That is more than the analog supply and
+reference together. Only the control's 28 ports take their activity from
+the run, because the VCD's names for the inner registers don't match the
+routed netlist's, and OpenSTA propagates the rest, so the gates' share is
+the least certain. The SDC's output loads, the reference drivers' gates,
+are charged inside this figure, which partly overlaps the 0.13 uW that the
+converter bench reads from the logic supply of its kit buffers.
+
 2 Corner Crossings
 ==================
 

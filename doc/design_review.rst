@@ -257,3 +257,156 @@ and the test or run that covers it.
        model's comparator gave, and compares codes with an ideal quantiser
        only in a directed run at unit gain with no offset and no noise.
      - logic_bench and logic_reset, and the fault ``pointer_direction``.
+
+3 Findings on the Landed Converter and the Macro Plan
+=====================================================
+
+The landed converter was read as netlists, layout and results and run on a
+clean clone, and the plan for the drawn macro was read before that work
+began. Findings C1 to C8 come from the first reading and D1 to D5 from the
+second. C6 and C7 did not hold when they were simulated and are kept for the
+record. The following table gives each failing case, its severity, the fix
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The logic supply's figure counts only the bench's kit buffers and
+       inverter, because the control runs in d_cosim and draws nothing, so
+       the power of the 36 flip-flops at 1 MHz was given nowhere.
+     - medium
+     - ``flow/flow.py`` runs OpenROAD's ``report_power`` on the routed
+       control with its extracted parasitics at the kit's typical Liberty,
+       with the activity of the logic bench's 2000-frame random run at
+       1 MHz, and prints ``logic_power_uw``. Only the control's 28 ports
+       take their activity from that run, and OpenSTA propagates it to the
+       inner nets.
+     - ``logic_flow.logic_power_uw`` (3.95 µW in the CI run of
+       5661269), and the power by supply in the README and the datasheet.
+   * - C2
+     - The ripple figure can't see the comparator, whose tail and pair well
+       ride on VDDA.
+     - medium
+     - ``bench/comparator_supply.sp`` searches one sample's offset on the
+       extracted core at 0.45 V and 0.01 V, undisturbed and under a 50 mV
+       VDDA droop, static and as a 5 ns edge inside the integration.
+     - The own row comparator_supply, every one of 30 samples within
+       0.7 mV (largest 0.359 mV in the CI run of 5661269).
+   * - C3
+     - The model adds comparator noise to each decision of the agreement
+       record, and the transistors are silent in transient, so one input
+       near a transition read 1 LSB at tt_1v80_27.
+     - medium
+     - The ten-input record runs the model with ``+noiseless``, and the
+       sine and ramp keep the noise.
+     - model_agreement, 0 LSB at every corner in the CI run of 5661269.
+   * - C4
+     - The VDDA current falls from 3.11 uA at ff_1v98_85 to 0.71 uA at
+       ss_1v62_m20, much faster than the supply, and the charge by block
+       and phase was not known.
+     - medium
+     - ``make power`` runs the converter on the schematic with device
+       current probes and gives the charge per conversion by supply, block,
+       phase and device, and the draw with the clock stopped at 27 C and
+       85 C. The comparator's output inverters carry most of the fall:
+       they conduct from VDDA to ground while a slowly rising latch node
+       crosses their threshold, which the weak tail makes slow, and draw
+       15.5 pC a conversion at ff_1v98_85, 2.4 pC at tt_1v80_27 and
+       0.04 pC at ss_1v62_m20.
+     - The power section of the datasheet, from ``make power``.
+   * - C5
+     - No crossing took the slow process hot, where the comparator is
+       slowest.
+     - low
+     - ss_1v62_85 joins ``make crossings``.
+     - ``make crossings``, 42.3 ns decision time there on the extracted
+       core (design notes, section 2).
+   * - C6
+     - Refuted. The extracted offset sigma was said to lie below the pair's
+       own floor, which came from the per-device model files rather than
+       the combined models that signoff simulates.
+     - none
+     - none
+     - The run of 100 further samples in the review.
+   * - C7
+     - Refuted. The decision time at ss and 85 C was estimated at 72 ns by
+       scaling.
+     - none
+     - none
+     - ``make crossings``, 42.3 ns.
+   * - C8
+     - Three files opened by summarising their ports or options, and
+       ``doc/datasheet.py`` was a 1449-line reader of the sign-off reports
+       for a datasheet whose prose is fixed.
+     - low
+     - The openings are cut. The datasheet's prose is hand-written in
+       ``doc/datasheet_template.rst``, and ``doc/datasheet.py`` (768 lines,
+       about half its old size, not the third that was asked for) fills its
+       marks with tables, figures and plots and fails on any missing,
+       garbled or unreplaced mark.
+     - Reading, and ``tests/test_datasheet.py``.
+   * - D1
+     - The extracted macro is flat, so a composed deck's probe
+       ``v(xdut.xcore.decision_p)`` names no net, and the model bench's
+       transistor run fails.
+     - high
+     - ``fulsar/decks.py`` joins every probe through a cell that lacks the
+       probed instance, as signoff does in its own decks, and the model
+       benches list the macro in their cells. The DAC fit probes only the
+       labelled ``topp`` and ``topn``.
+     - ``tests/test_decks.py`` (the converter deck against a flat and a
+       hierarchical stub), and ``signoff sim`` of the model bench at
+       tt_1v80_27 on the extracted macro (49.36 dB, agreement 0 LSB).
+   * - D2
+     - A fault that patches only ``fulsar.spice`` no longer reaches the
+       simulated netlist.
+     - high
+     - ``dac_bits_crossed`` swaps the two smallest buses in the macro's
+       bank table and in ``fulsar.spice`` alike, with ``make gds`` as its
+       build, and ``topp`` and ``topn`` are labelled in the macro.
+     - The fault, 41.53 dB at tt_1v80_27 in a patched copy before CI, and
+       41.45 to 41.54 dB at the three corners in the CI run of 5661269, against 47 dB.
+   * - D3
+     - The MIM generator's bottom-plate strips sit beside the top plate in
+       met4, and a bank judged against ideal units would read a uniform
+       coupling as a weight error.
+     - medium
+     - The top-plate grid runs in met4 clear of the strips by at least
+       0.3 um, and each bank's weight is judged as a ratio to the array's
+       own unit.
+     - ``tests/test_bank_weights.py`` (a uniform +0.5 % reads below
+       1e-9 LSB, one moved unit reads +1 and -1 LSB, truncated and garbled
+       netlists fail), the own row of ``signoff/cdac.toml`` (worst
+       0.0092 LSB in the CI run of 5661269), and the fault
+       ``unit_bank_joined``, one bank-4 unit's bottom plate joined to the
+       bank-5 bus, caught by LVS of ``signoff/cdac.toml``.
+   * - D4
+     - Bank buses in met1 under the plates break capm.10 of the kit's full
+       KLayout deck, which signoff's deck does not hold.
+     - medium
+     - Bank buses in met2 only, under the met3 plates. ``make capm``, part
+       of ``make test`` and ``make layout``, runs capm.6, 7, 8 and 10 from
+       the kit's deck on the array and the macro on one thread and fails on
+       any marker. The deck's other capm rules name the layers one level
+       down and would flag the buses, and signoff's deck holds them on the
+       right layers (design notes, section 1.17).
+     - ``make capm``, zero markers on both.
+   * - D5
+     - Extracting the macro in every configuration and fault copy, with
+       converter runs in its own configuration, takes CI to 30 to 40
+       minutes.
+     - medium
+     - The macro's configuration judges the top-plate parasitic from one
+       9 us bank-step run. The converter's configuration runs side by side
+       with the drawn blocks' configurations. Each new configuration and
+       fault was timed once before CI (``signoff/cdac.toml`` 8.6 s,
+       ``signoff/reference_driver.toml`` 3.8 s, ``signoff/macro.toml``
+       30 s, the weights bench under ``dac_bits_crossed`` 40 s a corner).
+     - The wall time of ``.ci/run``, 27 min 56 s on 8 cores for 5661269.

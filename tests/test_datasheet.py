@@ -232,6 +232,35 @@ def test_report_without_a_row_item_fails(project):
         fill(project, "{{rows signoff/fulsar}}\n")
 
 
+def stretch_met(project):
+    """The run as signoff writes it once the stretch row is met: no report item, a row of its table."""
+    report = case("datasheet_report.json").replace(
+        ',\n   {"name": "model_sndr_stretch", "status": "fail", "text": "not measured", "pending": "stretch row, not built yet"}', "")
+    assert "model_sndr_stretch" not in report
+    write(project, "build/signoff/fulsar/report.json", report)
+    write(project, "signoff/pending", "")
+
+
+def test_met_stretch_row_takes_the_status_of_signoffs_table(project):
+    stretch_met(project)
+    write(project, "build/signoff/fulsar/spec/table.md", case("datasheet_table.md"))
+    text = fill(project, "{{rows signoff/fulsar}}\n")
+    assert "met (stretch)" in text
+
+
+def test_met_stretch_row_without_signoffs_table_fails(project):
+    stretch_met(project)
+    with pytest.raises(datasheet.DatasheetError, match="table.md can't be read"):
+        fill(project, "{{rows signoff/fulsar}}\n")
+
+
+def test_met_stretch_row_with_another_limit_in_the_table_fails(project):
+    stretch_met(project)
+    write(project, "build/signoff/fulsar/spec/table.md", case("datasheet_table.md").replace("at least 49", "at least 47"))
+    with pytest.raises(datasheet.DatasheetError, match="has no row 'model SNDR"):
+        fill(project, "{{rows signoff/fulsar}}\n")
+
+
 def test_failed_fill_writes_nothing(project):
     with pytest.raises(datasheet.DatasheetError):
         fill(project, "{{rows signoff/fulsar}}\n\n{{rows signoff/missing}}\n")

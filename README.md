@@ -25,90 +25,139 @@ logic (sar_control.sv): clk, rst_n, comp ──► sample, en, dacp[6:0], dacn[6
 
 ## 1 Results
 
-The core (comparator, clock buffer, decision latch and both sampling
-switches) is drawn in Magic and extracted, and `signoff/fulsar.toml` puts the
-extracted core back into every bench. The capacitor arrays and the reference
-drivers stay on their schematics with estimated wire loads, the kit's buffers
-and inverters around the core come from the kit's own layout, and the logic
-runs in d_cosim. signoff's own tables label the converter rows "schematic",
-because the arrays and drivers are, and the comparator rows "configured".
+The whole analog part is drawn in Magic as one macro, `fulsar`: the core
+(comparator, clock buffer, decision latch and both sampling switches) between
+the two capacitor arrays, which are mirror images, and a row of nineteen
+reference drivers under each array. `signoff/fulsar.toml` puts the macro,
+extracted flat from its layout, into the converter, ripple and model benches,
+and the comparator benches place the core alone, extracted from its own
+layout. The kit's buffers and inverters around the macro come from the kit's
+layout, and the logic runs in d_cosim. signoff labels every converter and
+comparator row "configured", because every block in them is simulated from
+its layout. The core, one array, one driver and the macro each have their own
+configuration of kind analog with DRC, LVS, extraction and one row.
 
-The following table gives every row. The extracted and model figures come
-from the `.ci/run` of commit a88be93 on a clean clone with an empty HOME
-(18 min 49 s on 8 cores), in which `signoff run` gave SIGNOFF PASS on
-`signoff/fulsar.toml`,
-`signoff/fulsar_schematic.toml` and `signoff/core.toml`, with all four planted
-faults caught. The schematic figures beside them come from `signoff sim
-signoff/fulsar.toml converter comparator_delay comparator_noise --schematic
---samples 0` at the three corners, with the drawn blocks' schematics, which
-carry no wire loads.
+The following table gives every row. The extracted-macro figures come from
+the `.ci/run` of commit 5661269 on a clean clone with an empty HOME (27 min
+56 s on 8 cores), in which `signoff run` gave SIGNOFF PASS on all six
+configurations and all five planted faults were caught. The extracted-core
+figures beside them come from the `.ci/run` of commit a88be93, in which the
+arrays and the drivers were still schematics with estimated wire loads.
 
 | row | limit | netlist | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| code error after best-fit gain and offset, ten DC inputs | 1 LSB typical, 1.5 LSB every corner | extracted core | 0.384 LSB | 0.384 LSB | 0.405 LSB |
-| | | schematic | 0.384 LSB | 0.384 LSB | 0.384 LSB |
-| analog supply plus reference power at 100 kS/s | 10 uW, typical | extracted core | 2.58 uW | | |
-| | | schematic | 2.29 uW | | |
+| code error after best-fit gain and offset, ten DC inputs | 1 LSB typical, 1.5 LSB every corner | extracted macro | 0.384 LSB | 0.384 LSB | 0.384 LSB |
+| | | extracted core | 0.384 LSB | 0.384 LSB | 0.405 LSB |
+| analog supply plus reference power at 100 kS/s | 10 uW, typical | extracted macro | 2.69 uW | | |
+| | | extracted core | 2.58 uW | | |
 | comparator decision time at 3.5 mV overdrive | 60 ns | extracted core | 23.9 ns | 37.3 ns | 29.9 ns |
-| | | schematic | 18.1 ns | 26.5 ns | 25.1 ns |
+| | | extracted core, a88be93 | 23.9 ns | 37.3 ns | 29.9 ns |
 | comparator input-referred noise, a .noise estimate | 0.8 mV rms | extracted core | 0.152 mV | 0.120 mV | 0.196 mV |
-| | | schematic | 0.191 mV | 0.157 mV | 0.245 mV |
+| | | extracted core, a88be93 | 0.152 mV | 0.120 mV | 0.196 mV |
 | comparator offset sigma, untrimmed, 30 samples, at 0.45 V and 0.01 V | 5 mV, typical | extracted core | 2.34 mV, 2.38 mV | | |
 | | | schematic | 3.30 mV, 3.54 mV | | |
-| SNDR on the model, 9.351 kHz at -0.5 dBFS | 47 dB at the worst corner | model | 49.5 dB | 49.4 dB | 49.6 dB |
-| SNDR on the model, stretch | 49 dB | model | 49.5 dB | 49.4 dB | 49.6 dB |
-| DNL on the model, 20 samples, stretch | 0.3 LSB | model | 0.142 LSB | | |
-| model against transistor codes, ten DC inputs | 1 LSB | model and extracted core | 1 LSB | 0 LSB | 0 LSB |
+| SNDR on the model, 9.351 kHz at -0.5 dBFS | 47 dB at the worst corner | model of the extracted macro | 49.4 dB | 49.3 dB | 49.5 dB |
+| | | model, a88be93 | 49.5 dB | 49.4 dB | 49.6 dB |
+| SNDR on the model, stretch | 49 dB | model of the extracted macro | 49.4 dB | 49.3 dB | 49.5 dB |
+| DNL on the model, 20 samples, stretch | 0.3 LSB | model of the extracted macro | 0.138 LSB | | |
+| | | model, a88be93 | 0.142 LSB | | |
+| model against transistor codes, ten DC inputs | 1 LSB | model and extracted macro | 0 LSB | 0 LSB | 0 LSB |
+| | | model and extracted core, a88be93 | 1 LSB | 0 LSB | 0 LSB |
 | failed checks of the logic testbench around the model | 0 | RTL in Icarus | 0 | | |
 | outputs left unknown after reset | 0 | RTL in Icarus | 0 | | |
 | setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | routed logic | 98.2 ns, 0.285 ns | | |
 | router violations | 0 | routed logic | 0 | | |
 | offset drift from 0.45 V to 0.01 V, every one of 30 samples (own row) | 2.1 mV | extracted core | 1.26 mV | | |
 | | | schematic | 1.53 mV | | |
-| code error under mismatch, every one of 8 samples (own row) | 1 LSB | extracted core | 0.488 LSB | | |
-| largest input-referred change under supply ripple, 8 samples (own row) | 0.5 LSB | extracted core | 0.0056 LSB | | |
-| decision hold after the logic's capture edge (own row) | 250 ns | extracted core | 516 ns | 519 ns | 523 ns |
-| SNDR on the model with only its bank weights fitted (own row) | 47 dB | model | 49.5 dB | 49.4 dB | 49.7 dB |
+| offset change under a 50 mV VDDA step, every one of 30 samples (own row) | 0.7 mV | extracted core | 0.359 mV | | |
+| code error under mismatch, every one of 8 samples (own row) | 1 LSB | extracted macro | 0.488 LSB | | |
+| | | extracted core, a88be93 | 0.488 LSB | | |
+| largest input-referred change under supply ripple, 8 samples (own row) | 0.5 LSB | extracted macro | 0.0056 LSB | | |
+| | | extracted core, a88be93 | 0.0056 LSB | | |
+| decision hold after the logic's capture edge (own row) | 250 ns | extracted macro | 516 ns | 519 ns | 523 ns |
+| | | extracted core, a88be93 | 516 ns | 519 ns | 523 ns |
+| SNDR on the model with only its bank weights fitted (own row) | 47 dB | model of the extracted macro | 49.4 dB | 49.3 dB | 49.5 dB |
+| | | model, a88be93 | 49.5 dB | 49.4 dB | 49.7 dB |
 | decision time of the core alone (`signoff/core.toml`, own row) | 60 ns | layout | 23.9 ns | 37.3 ns | 29.9 ns |
+| worst bank weight error of one array (`signoff/cdac.toml`, own row) | 0.05 LSB | layout | 0.0080 LSB | 0.0070 LSB | 0.0092 LSB |
+| one driver's error 400 ns after its edge on eight units (`signoff/reference_driver.toml`, own row) | 0.1 LSB | layout | 7.0e-7 LSB | 7.5e-7 LSB | 1.0e-6 LSB |
+| top-plate parasitic against the array (`signoff/macro.toml`, own row) | 4 % | layout | 1.10 % | 0.99 % | 1.23 % |
 
-The model is fitted at each corner from transistor runs of the same netlists
-(section 9 of the datasheet). On the ten DC inputs it gives the transistors'
-codes at ss_1v62_m20 and ff_1v98_85, and at tt_1v80_27 it reads 88 where the
-transistors read 89. That input lies close to a code transition, and the
-model's comparator noise (0.15 mV rms, a .noise estimate) decides it. The
-parameter files of that run with the noise set to zero, run in Icarus on the
-same ten inputs outside CI, give all ten transistor codes at all three
-corners (design notes, section 1.14). The datasheet, `doc/datasheet.rst`, is generated from the
-same run by `make datasheet`.
+On the extracted macro the ten codes read 12, 37, 63, 89, 115, 140, 166, 192,
+218 and 243 at all three corners for inputs at the centres of codes 13 to
+242, and the model gives the same ten codes without its noise. The fitted
+gain is 1.010 at every corner, where the extracted core with the schematic
+arrays read 1.016 at ff_1v98_85, and the code error equals that of an ideal
+quantiser at that gain. The model's SFDR is 66.8, 68.0 and 66.3 dB and its
+ENOB 7.91, 7.90 and 7.93 bits at tt_1v80_27, ss_1v62_m20 and ff_1v98_85. The
+datasheet, `doc/datasheet.rst`, is filled from the same run by `make
+datasheet`.
 
-The ten codes read 12, 37, 63, 89, 115, 140, 166, 192, 218 and 243 at tt_1v80_27 for inputs at the centres of codes 13
-to 242, and the code error equals that of an ideal quantiser at the fitted
-gain and offset at every corner. The fitted gain (1.010 at tt_1v80_27 and
-ss_1v62_m20, 1.016 at ff_1v98_85) lies just above 1 because of the top-plate
-parasitic. The logic supply, which charges the reference
-drivers' gates, draws a further 0.125 uW at tt_1v80_27
-(`logic_power_uw` of the converter bench), which the power row does not
-count.
+Each bank's extracted weight, as a ratio to the array's own unit (its total
+over 128), is given in the following table, from `signoff/cdac.toml` in the
+same run. The top plate's wiring inside the array adds 0.31 % at tt_1v80_27.
 
-The ripple bench converts the ten inputs clean and then with a 50 mV sine at
-113 kHz and a 50 mV droop burst on VDDA and the logic supply together, and
-the figure is the change of the code plus the final top-plate residue. It
-shows that supply noise reaches the code only through mismatch, and very
-weakly. It does not disturb the reference, because the codes are ratiometric
-to it, and it can't see a comparator decision that moves, because the
-residue makes up for any decision but the last.
+| corner | bank 6 | bank 5 | bank 4 | bank 3 | bank 2 | bank 1 | bank 0 | fixed unit |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 63.992 | 31.992 | 15.999 | 8.0036 | 4.0008 | 2.0011 | 1.0065 | 1.0045 |
+| ss_1v62_m20 | 63.993 | 31.993 | 15.999 | 8.0031 | 4.0007 | 2.0010 | 1.0057 | 1.0039 |
+| ff_1v98_85 | 63.991 | 31.991 | 15.999 | 8.0041 | 4.0009 | 2.0012 | 1.0075 | 1.0051 |
 
-The noise figure is an estimate, because ngspice has no periodic noise
-analysis. It is the latch output noise from `.noise` at the balanced
-regeneration-phase bias point, band-limited to 1/(2T) by the integration time
-T measured in a transient and referred to the input by the integration gain
-that transient shows, plus the input pair's thermal noise during the
-integration, 4kT/(gm·T). gm is the sum over one side's input fingers, which
-the bench finds by their connections in the netlist it is given, so the same
-bench runs on the schematic and on the extracted core. The worst of the
-0.45 V, 0.05 V and 0.01 V common modes is given.
+Power by supply at tt_1v80_27 is given in the following table. The analog and
+reference figures come from the converter bench on the extracted macro in the
+run of commit 5661269, and the logic figure from the flow's `report_power` on
+the routed control at the kit's typical Liberty with the activity of the
+logic bench's random run at 1 MHz, in the same run. Only the control's ports
+take their activity from that run, and the inner nets are propagated, so the
+logic figure is an estimate. The kit buffers of the bench, which stand for
+the logic's output pins, draw a further 0.13 uW from the logic supply.
 
-The drawn core measures 43.6 um by 55.8 um (2433 um2). The input pair is
+| supply | power at tt_1v80_27 | source |
+|---|---|---|
+| VDDA, analog | 2.16 uW | converter bench, extracted macro |
+| VREF, reference | 0.54 uW | converter bench, extracted macro |
+| analog plus reference (the power row) | 2.69 uW | converter bench, extracted macro |
+| VDDD, routed conversion control | 3.95 uW | flow, routed logic |
+| sum | 6.64 uW | |
+
+The analog draw is 1.75 uW at ss_1v62_m20 and 6.66 uW at ff_1v98_85, which
+the power row does not judge. The charge per conversion of each block and
+supply and the draw with the clock stopped are in the datasheet's power
+section (`make power`), with the cause of the steep fall of the VDDA current
+from ff_1v98_85 to ss_1v62_m20.
+
+The macro measures 403.22 um by 112.6 um (45403 um2, 0.045 mm2). Its views
+are given in the following table.
+
+| view | file | made by |
+|---|---|---|
+| GDS | `build/layout/fulsar.gds` | `make gds`, from `layout/fulsar.tcl` and the block scripts alone |
+| LEF | `build/layout/fulsar.lef` | Magic, in the same `make gds`, with OBS over every routed layer and met5 over both arrays |
+| schematic | `circuit/fulsar.spice` | hand-written, including its blocks |
+| extracted SPICE | `build/extracted/fulsar.spice` | `signoff extract signoff/macro.toml fulsar` |
+| real-number model | `model/fulsar_model.sv` | fitted at each corner from the extracted macro by the model bench |
+
+The macro's pins are given in the following table, with the layers of the
+LEF. The pins on the bottom edge face the conversion control.
+
+| pin | edge | layer | direction |
+|---|---|---|---|
+| `dacp6` to `dacp0` | bottom, left | met2 | input |
+| `sample`, `en` | bottom, left of the core | met3 | input |
+| `outn`, `outp` | bottom, under the core | met2 | output |
+| `clk` | bottom, right of the core | met3 | input |
+| `dacn0` to `dacn6` | bottom, right | met2 | input |
+| `vssa`, `vdda` | bottom, both sides of the core | met3 | ground, power |
+| `vinp`, `vinn` | top, beside the core | met3 | analog input |
+| `vref` | top, on the axis | met4 | analog input |
+
+topp and topn are labelled inside on their met4 runs, which are 53.72 fF of
+wiring each to every net other than their banks, equal within 0.02 fF
+(read from `signoff extract signoff/macro.toml fulsar`).
+
+![Layout of the analog macro](doc/macro_layout.png)
+
+The core measures 43.6 um by 55.8 um (2433 um2). The input pair is
 common-centroid (ABBA over BAAB, with dummies at the row ends), and both
 halves of the comparator and both sampling switches are mirror images.
 
