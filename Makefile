@@ -87,8 +87,10 @@ power: all requirements
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # run by hand and kept out of CI. Every run is made and printed before the
-# target fails on any of them. The offset takes two mismatch samples, the
-# fewest that signoff sim draws.
+# target fails on any of them. The offset takes three mismatch samples: with
+# two, both draws at ss_1v62_m20 once landed within the search's 10 uV of
+# each other at 0.45 V, and signoff sim rightly would not take a sigma from
+# them.
 CROSSINGS        := signoff/crossings/crossings.toml
 CROSSING_CORNERS := ss_1v62_m20,ss_1v62_85,ff_1v62_85,ss_1v62_m20_rc_low,ff_1v98_m20_rc_high
 
@@ -97,13 +99,13 @@ crossings: all requirements
 	status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) comparator_delay comparator_noise dac_settling --corner $(CROSSING_CORNERS) \
 		--out build/crossings/blocks -j $(JOBS) || status=1; \
-	$(SIGNOFF) sim $(CROSSINGS) comparator_offset --corner $(CROSSING_CORNERS) --samples 2 \
+	$(SIGNOFF) sim $(CROSSINGS) comparator_offset --corner $(CROSSING_CORNERS) --samples 3 \
 		--out build/crossings/offset -j $(JOBS) || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) convert --corner $(CROSSING_CORNERS) --at vin=0.35,-0.85 \
 		--out build/crossings/convert -j $(JOBS) || status=1; \
 	for run in build/crossings/*/spec/*/*/; do \
 		echo; echo "$$run"; \
-		cat "$$run"run.log "$$run"post.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* = '; \
+		cat "$$run"run.log "$$run"post.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' | grep -v '^Stack = '; \
 	done; \
 	exit $$status
 

@@ -451,39 +451,56 @@ converter bench reads from the logic supply of its kit buffers.
 ==================
 
 Each block's shortest bench was run once outside CI at the crossings of the
-specification's ranges, on the extracted core with the schematic array and
-drivers, by ``make crossings`` (configuration
-``signoff/crossings/crossings.toml``). The corners are ss_1v62_m20 (slow and
-cold, passives high), ff_1v62_85 (fast and hot at low supply, passives low),
-ss_1v62_m20_rc_low (slow transistors against low passives) and
-ff_1v98_m20_rc_high (fast transistors against high passives, with the
-strongest drivers on the largest banks). The following table gives the
-figures of that run. The offset was run with two mismatch samples, the
-fewest that ``signoff sim`` draws, and the convert bench at vin = 0.35 V and
--0.85 V.
+specification's ranges by ``make crossings JOBS=8`` in a fresh clone with an
+empty HOME (configuration ``signoff/crossings/crossings.toml``, which
+includes ``signoff/fulsar.toml``). The comparator benches ran on the
+extracted core, and the DAC settling and convert benches on the whole
+extracted macro. The corners are ss_1v62_m20 (slow and cold, passives high),
+ss_1v62_85 (slow and hot, passives high), ff_1v62_85 (fast and hot at low
+supply, passives low), ss_1v62_m20_rc_low (slow transistors against low
+passives) and ff_1v98_m20_rc_high (fast transistors against high passives,
+with the strongest drivers on the largest banks). The following table gives
+the figures of that run. The offset was run with three mismatch samples
+(seeds 1, 2 and 3), each searched at 0.45 V and at 0.01 V, and the convert
+bench at vin = 0.35 V and -0.85 V.
 
-======================  ========  ========  ===========  ===============  ===========  ==============
-corner                  delay     noise     settling     offset, 0.45 V   largest      codes, slowest
-                        (ns)      (mV rms)  error (LSB)  and 0.01 V (mV)  drift (mV)   decision (ns)
-======================  ========  ========  ===========  ===============  ===========  ==============
-ss_1v62_m20             37.3      0.120     4.0e-5       1.32 1.32 /      0.70         178, 5 / 31.8
-                                                         0.62 1.39
-ff_1v62_85              35.5      0.197     2.9e-4       0.94 1.23 /      1.28         178, 5 / 35.1
-                                                         -0.34 1.35
-ss_1v62_m20_rc_low      37.3      0.120     5.2e-5       1.32 1.32 /      0.70         178, 5 / 30.9
-                                                         0.62 1.39
-ff_1v98_m20_rc_high     15.5      0.138     5.0e-5       1.25 1.33 /      0.73         178, 5 / 14.8
-                                                         0.52 1.45
-======================  ========  ========  ===========  ===============  ===========  ==============
+======================  ========  ========  ===========  ====================  ===========  ==============
+corner                  delay     noise     settling     offset, 0.45 V and    largest      codes, slowest
+                        (ns)      (mV rms)  error (LSB)  0.01 V, samples 1-3   drift (mV)   decision (ns)
+                                                         (mV)
+======================  ========  ========  ===========  ====================  ===========  ==============
+ss_1v62_m20             37.3      0.120     3.8e-5       1.32 1.32 -0.55 /     0.70         178, 5 / 35.0
+                                                         0.62 1.39 -0.73
+ss_1v62_85              42.3      0.167     4.4e-5       1.16 1.25 -0.73 /     0.94         178, 5 / 42.1
+                                                         0.22 1.29 -0.86
+ff_1v62_85              35.5      0.197     2.7e-4       0.94 1.23 -0.91 /     1.28         178, 5 / 35.0
+                                                         -0.34 1.35 -1.02
+ss_1v62_m20_rc_low      37.3      0.120     4.9e-5       1.32 1.32 -0.55 /     0.70         178, 5 / 29.8
+                                                         0.62 1.39 -0.73
+ff_1v98_m20_rc_high     15.6      0.133     4.8e-5       1.25 1.33 -0.60 /     0.73         178, 5 / 15.1
+                                                         0.52 1.45 -0.79
+======================  ========  ========  ===========  ====================  ===========  ==============
 
-Every block works at every crossing, and every figure is within its row.
-The codes 178 and 5 are those of the typical corner, and the largest DAC
-undershoot is 2.4 uV (ff_1v62_85). Two results are written down as they
-came. First, ``signoff sim`` did not judge the offset sigma, because its
-two samples gave exactly the same offset at 0.45 V at ss_1v62_m20 (1.32 mV).
+Every block works at every crossing, and every figure is within its row:
+``signoff sim`` gives the comparator delay 42.3 ns at most (60 ns row, at
+ss_1v62_85), the noise 0.197 mV at most (0.8 mV, at ff_1v62_85), the offset
+sigma of three samples 1.22 mV at most (5 mV) and the drift 1.28 mV at most
+(2.1 mV). The slow and hot crossing is the slowest comparator, as its
+corner comment expects: temperature rather than supply sets the delay. The
+codes are 178 and 5 at every crossing. The ideal transfer puts -0.85 V at
+7.1 LSB above the bottom of the range; the extracted macro's gain of 1.010
+(CI run of 5661269) puts it at 5.9, which reads as code 5. The largest DAC undershoot is 2.3 uV (ff_1v62_85), and the
+top-plate parasitic runs from 0.94 % (ff_1v98_m20_rc_high) to 1.30 %
+(ss_1v62_m20_rc_low). The two slow and cold corners give the same
+comparator figures because the comparator benches hold no resistor or
+capacitor of the kit whose corner differs.
+
+The first run of the target took two mismatch samples, the fewest that
+``signoff sim`` draws, and failed: both samples gave exactly 1.32 mV at
+0.45 V at ss_1v62_m20, so ``signoff sim`` would not take a sigma from them.
 The same two seeds give 1.20 mV and 1.27 mV at tt_1v80_27, so they draw
 nearly the same pair mismatch, and the bisection's 10 uV steps put both on
-one value. The 0.01 V searches of the same runs differ (0.62 mV and
-1.39 mV), which shows that the mismatch acts there. Second, the crossing
-make target exits non-zero for that reason alone. Nothing needed mending,
-so no crossing was added as a row.
+one value at the slow and cold corner. The 0.01 V searches of the same runs
+differ (0.62 mV and 1.39 mV), which shows that the mismatch acts there. The
+target now takes three samples, and the third seed (-0.55 mV) settles it.
+Nothing in the circuits needed mending, so no crossing was added as a row.
