@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+from fulsar.decks import cards
+
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -71,31 +73,16 @@ def kit_mim_figures(cap="nom", pdk_root=None):
 # Netlist
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Lines with continuations joined, comments and blanks dropped, with line numbers."""
-    lines = []
-    for index, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("$")[0].strip() if not raw.lstrip().startswith("*") else ""
-        if not line:
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise WeightError(f"line {index}: a continuation with nothing before it")
-            lines[-1][1] += " " + line[1:].strip()
-        else:
-            lines.append([index, line])
-    return lines
-
-
 def read_netlist(text, cell="cdac", area_cap=2e-15, width_bias=0.15):
     """Ports of the cell and the capacitance between each pair of its nets, in farads."""
+    cell = cell.lower()
     ports = None
     elements = []
     wires = []
     ended = False
-    for index, line in logical_lines(text):
+    for line in cards(text):
         fields = line.split()
-        keyword = fields[0].lower()
+        keyword = fields[0]
         if ports is None:
             if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
                 ports = fields[2:]
@@ -105,21 +92,21 @@ def read_netlist(text, cell="cdac", area_cap=2e-15, width_bias=0.15):
             break
         if keyword.startswith("c"):
             if len(fields) < 4 or "=" in fields[3]:
-                raise WeightError(f"line {index}: '{line}' is not a capacitor with a value")
+                raise WeightError(f"'{line}' is not a capacitor with a value")
             value, _ = number(fields[3])
             nets = (fields[1], fields[2])
         elif keyword.startswith("x"):
-            nets, value = mim(index, line, fields, area_cap, width_bias)
+            nets, value = mim(line, fields, area_cap, width_bias)
         elif keyword.startswith("r"):
             if len(fields) < 4 or "=" in fields[3]:
-                raise WeightError(f"line {index}: '{line}' is not a resistor with a value")
+                raise WeightError(f"'{line}' is not a resistor with a value")
             if number(fields[3])[0] < WIRE_LIMIT:
                 wires.append((fields[1], fields[2]))
             continue
         else:
-            raise WeightError(f"line {index}: '{line}' is neither a capacitor nor a MIM unit")
+            raise WeightError(f"'{line}' is neither a capacitor nor a MIM unit")
         if not math.isfinite(value) or value < 0:
-            raise WeightError(f"line {index}: capacitance {value} is not a positive number")
+            raise WeightError(f"'{line}': capacitance {value} is not a positive number")
         elements.append((nets, value))
     if ports is None:
         raise WeightError(f"the netlist has no subcircuit {cell}")
@@ -153,11 +140,11 @@ def join(ports, elements, wires):
     return pairs
 
 
-def mim(index, line, fields, area_cap, width_bias):
+def mim(line, fields, area_cap, width_bias):
     """Nets and value of one MIM unit by the kit's area figure and width bias."""
     positional = [field for field in fields[1:] if "=" not in field]
     if len(positional) != 3 or positional[2].lower() != MIM_MODEL:
-        raise WeightError(f"line {index}: '{line}' is not a {MIM_MODEL} with two nets")
+        raise WeightError(f"'{line}' is not a {MIM_MODEL} with two nets")
     parameters = {}
     for field in fields[1:]:
         if "=" in field:
@@ -166,7 +153,7 @@ def mim(index, line, fields, area_cap, width_bias):
     size = {}
     for key in ("w", "l"):
         if key not in parameters:
-            raise WeightError(f"line {index}: the MIM unit has no {key}")
+            raise WeightError(f"'{line}': the MIM unit has no {key}")
         value, scaled = number(parameters[key])
         size[key] = value * 1e6 if scaled else value
     count = 1.0
