@@ -44,7 +44,7 @@ PLOTS = {
 }
 
 # Unit of a bench figure, from the end of its name
-UNITS = {"lsb": "LSB", "uw": "uW", "nw": "nW", "ns": "ns", "pc": "pC", "mv": "mV", "db": "dB", "pct": "%",
+UNITS = {"lsb": "LSB", "uw": "uW", "nw": "nW", "ns": "ns", "pc": "pC", "pj": "pJ", "mv": "mV", "db": "dB", "pct": "%",
          "ff": "fF", "um2": "um2", "bits": "bit", "violations": "", "failures": "", "outputs": ""}
 
 

@@ -4,7 +4,7 @@
 .. ============================================================================
 
 .. Filled from datasheet_template.rst and the runs under build/ at commit
-.. 5661269 by doc/datasheet.py. Edit the template and run make datasheet, not
+.. 196bfca by doc/datasheet.py. Edit the template and run make datasheet, not
 .. this file.
 
 ================
@@ -37,7 +37,7 @@ only through mismatch.
     logic (sar_control.sv): clk, rst_n, comp --> sample, en, dacp[6:0], dacn[6:0], code[7:0], eoc
 
 The key figures are given in the following table. The measured ones come from
-the sign-off run of commit 5661269 on 2026-12-25 and are the worst of each row over its corners.
+the sign-off run of commit 196bfca on 2026-12-26 and are the worst of each row over its corners.
 
 .. list-table::
    :header-rows: 1
@@ -65,19 +65,22 @@ the sign-off run of commit 5661269 on 2026-12-25 and are the worst of each row o
      - -20 C to 85 C
      -
    * - Code error after best-fit gain and offset
-     - 0.384 LSB at ff_1v98_85
+     - 0.369 LSB at ff_1v98_85
      - 1.5 LSB
    * - Analog supply plus reference power
-     - 2.69 uW at tt_1v80_27
+     - 0.748 uW at tt_1v80_27
      - 10 uW at tt_1v80_27
+   * - Whole IP power, routed control on transistors
+     - 1.78 uW at tt_1v80_27
+     - 3.0 uW at tt_1v80_27 (own row)
    * - SNDR on the model
-     - 49.3 dB at ss_1v62_m20
+     - 49.5 dB at tt_1v80_27
      - 47 dB
    * - Comparator noise, a .noise estimate
-     - 0.196 mV at ff_1v98_85
+     - 0.219 mV at ff_1v98_85
      - 0.8 mV rms
    * - Comparator offset sigma, untrimmed
-     - 2.38 mV at tt_1v80_27
+     - 2.92 mV at tt_1v80_27
      - 5 mV
 
 2 Pins
@@ -167,6 +170,14 @@ pins in the following table.
    * - ``eoc``
      - output
      - End of conversion, high for one cycle when code is updated
+
+Only a five-bit Johnson counter, en and eoc take every clock edge. Each
+bank's dacp and dacn registers are clocked once a frame, by the counter bit
+that moves at that bank's decision edge, so one of them rises there and
+neither glitches. The code register is clocked by the counter's top bit,
+which falls at the edge that opens each frame, and sample is the complement
+of en. The routed control is timed with its counter bits as generated
+clocks.
 
 3 Operation and Timing
 ======================
@@ -285,7 +296,7 @@ fewer.
      - low, low
 
 Every row of the converter's configuration is given in the following table,
-from the sign-off run of commit 5661269 on 2026-12-25. The netlist column gives the sign-off tool's
+from the sign-off run of commit 196bfca on 2026-12-26. The netlist column gives the sign-off tool's
 label: "layout" is the drawn netlist extracted alone, "configured" the
 netlists that the configuration lists with their layouts, and "schematic" a
 run in which a listed block is still on its schematic. A row judged under
@@ -307,7 +318,7 @@ printed and gate nothing.
      - at most 1
      - LSB
      - configured
-     - 0.384
+     - 0.296
      -
      -
      - met
@@ -315,15 +326,15 @@ printed and gate nothing.
      - at most 1.5
      - LSB
      - configured
-     - 0.384
-     - 0.384
-     - 0.384
+     - 0.296
+     - 0.296
+     - 0.369
      - met
    * - Analog supply plus reference, averaged over whole conversions (``power``)
      - at most 10
      - uW
      - configured
-     - 2.69
+     - 0.748
      -
      -
      - met
@@ -331,23 +342,23 @@ printed and gate nothing.
      - at most 60
      - ns
      - configured
-     - 23.9
-     - 37.3
-     - 29.9
+     - 19.4
+     - 36.8
+     - 14.2
      - met
    * - Input-referred rms noise, a .noise estimate at the regeneration-phase bias point, band-limited by the integration time (``comparator_noise``)
      - at most 0.8
      - mV
      - configured
-     - 0.152
-     - 0.120
-     - 0.196
+     - 0.149
+     - 0.127
+     - 0.219
      - met
    * - Untrimmed input-referred offset, sigma of fixed-seed mismatch samples (``comparator_offset_sigma``)
      - at most 5
      - mV
      - configured
-     - 2.34 at 0.45 V; 2.38 at 0.01 V
+     - 2.72 at 0.45 V; 2.92 at 0.01 V
      -
      -
      - met
@@ -355,23 +366,23 @@ printed and gate nothing.
      - at least 47
      - dB
      - configured
-     - 49.4
-     - 49.3
      - 49.5
+     - 49.5
+     - 49.7
      - met
    * - Model SNDR, coherent 9.351 kHz sine at -0.5 dBFS, 4096 samples (``model_sndr_stretch``)
      - at least 49
      - dB
      - configured
-     - 49.4
-     - 49.3
      - 49.5
+     - 49.5
+     - 49.7
      - met (stretch), stretch
    * - Largest DNL magnitude on the model, one figure per mismatch sample (``model_dnl_stretch``)
      - at most 0.3
      - LSB
      - configured
-     - 0.138, worst of 20 samples
+     - 0.252, worst of 20 samples
      -
      -
      - met (stretch), stretch
@@ -381,7 +392,7 @@ printed and gate nothing.
      - configured
      - 0
      - 0
-     - 0
+     - 1
      - met
    * - Failed checks of the self-checking bench around the model (``logic_bench``)
      - at most 0
@@ -403,7 +414,7 @@ printed and gate nothing.
      - at least 0
      - ns
      - configured
-     - 98.2
+     - 97.0
      -
      -
      - met
@@ -411,7 +422,7 @@ printed and gate nothing.
      - at least 0
      - ns
      - configured
-     - 0.285
+     - 0.247
      -
      -
      - met
@@ -423,19 +434,59 @@ printed and gate nothing.
      -
      -
      - met
+   * - Analog supply, reference and logic supply with the routed control as the kit's cells, averaged over whole conversions (``control_total_power``)
+     - at most 3
+     - uW
+     - configured
+     - 1.78
+     -
+     -
+     - met
+   * - Logic supply of the routed control as the kit's cells, averaged over whole conversions (``control_logic_power``)
+     - at most 1.2
+     - uW
+     - configured
+     - 0.986
+     -
+     -
+     - met
+   * - Codes of the ten DC inputs that differ between the routed control on transistors and the RTL in d_cosim (``control_codes``)
+     - at most 0
+     -
+     - configured
+     - 0
+     -
+     -
+     - met
+   * - Control outputs that differ from the d_cosim run before any rising edge (``control_sequence``)
+     - at most 0
+     -
+     - configured
+     - 0
+     -
+     -
+     - met
+   * - Latest crossing of a macro pin after its rising edge, routed control on transistors (``control_settle``)
+     - at most 100
+     - ns
+     - configured
+     - 5.67
+     -
+     -
+     - met
    * - Decision held after the logic's capture edge, shortest in a frame (``decision_hold``)
      - at least 250
      - ns
      - configured
-     - 516
+     - 511
      - 519
-     - 523
+     - 508
      - met
    * - Ten DC inputs within 90% of full scale, error after best-fit gain and offset, every mismatch sample (``converter_error_mismatch``)
      - at most 1
      - LSB
      - configured
-     - 0.488, worst of 8 samples
+     - 0.479, worst of 8 samples
      -
      -
      - met
@@ -443,7 +494,7 @@ printed and gate nothing.
      - at most 0.5
      - LSB
      - configured
-     - 0.00561, worst of 8 samples
+     - 0.0111, worst of 8 samples
      -
      -
      - met
@@ -451,7 +502,7 @@ printed and gate nothing.
      - at most 2.1
      - mV
      - configured
-     - 1.26, worst of 30 samples
+     - 1.66, worst of 30 samples
      -
      -
      - met
@@ -459,7 +510,7 @@ printed and gate nothing.
      - at most 0.7
      - mV
      - configured
-     - 0.359, worst of 30 samples
+     - 0.422, worst of 30 samples
      -
      -
      - met
@@ -467,9 +518,25 @@ printed and gate nothing.
      - at least 47
      - dB
      - configured
-     - 49.4
-     - 49.3
      - 49.5
+     - 49.5
+     - 49.7
+     - met
+   * - Failed checks of the self-checking testbench around the model, routed netlist (``logic_netlist_bench``)
+     - at most 0
+     -
+     - configured
+     - 0
+     -
+     -
+     - met
+   * - Outputs left unknown after reset, routed netlist (``logic_netlist_reset``)
+     - at most 0
+     -
+     - configured
+     - 0
+     -
+     -
      - met
 
 The comparator's offset is also held on the core's schematic, as the
@@ -489,13 +556,13 @@ in the following table.
      - at most 5
      - mV
      - schematic
-     - 3.30 at 0.45 V; 3.54 at 0.01 V
+     - 2.67 at 0.45 V; 2.63 at 0.01 V
      - met
    * - Change of one sample's offset between 0.45 V and 0.01 V common mode, on the schematic (``comparator_offset_drift``)
      - at most 2.1
      - mV
      - schematic
-     - 1.53, worst of 30 samples
+     - 1.28, worst of 30 samples
      - met
 
 5 Comparator
@@ -525,45 +592,45 @@ mode falls from 0.45 V at d7 towards ground at d0.
    * - 0.45
      - 0.0150
      - 0.0150
-     - 0.0240
-     - 0.152
-     - 0.120
-     - 0.196
-   * - 0.116
      - 0.0150
+     - 0.149
+     - 0.127
+     - 0.219
+   * - 0.116
+     - 0.0240
+     - 0.0150
+     - 0.0150
+     - 0.146
+     - 0.117
+     - 0.213
+   * - 0.032
+     - 0.0240
      - 0.0150
      - 0.0240
      - 0.145
-     - 0.116
-     - 0.195
-   * - 0.032
-     - 0.0150
-     - 0.0150
-     - 0.0240
-     - 0.144
-     - 0.115
-     - 0.193
+     - 0.125
+     - 0.209
    * - 0.018
-     - 0.0150
+     - 0.0240
      - 0.0150
      - 0.0240
-     - 0.143
-     - 0.115
-     - 0.193
+     - 0.145
+     - 0.121
+     - 0.208
    * - 0.011
-     - 0.0150
+     - 0.0240
      - 0.0150
      - 0.0240
-     - 0.143
-     - 0.115
-     - 0.193
+     - 0.145
+     - 0.121
+     - 0.207
    * - 0.008
-     - 0.0150
+     - 0.0240
      - 0.0150
      - 0.0240
-     - 0.143
-     - 0.115
-     - 0.192
+     - 0.145
+     - 0.121
+     - 0.207
 
 The decision time against overdrive is given in the following table. The
 model takes the fitted line at each common mode.
@@ -579,33 +646,33 @@ model takes the fitted line at each common mode.
    * - tt_1v80_27
      - 0.45
      - 0.1, 0.5, 3.5, 20, 100
-     - 24.3, 22.6, 21.8, 20.6, 17.4
-     - 22.38 + 0.903 ln(1 mV / overdrive)
+     - 23.3, 21.6, 19.4, 16.9, 13.8
+     - 20.60 + 1.354 ln(1 mV / overdrive)
    * - tt_1v80_27
      - 0.01
      - 0.1, 0.5, 3.5, 20, 100
-     - 29.3, 25.1, 23.8, 23.2, 23.2
-     - 25.84 + 0.803 ln(1 mV / overdrive)
+     - 28.8, 24.2, 19.1, 16.0, 14.8
+     - 23.02 + 2.080 ln(1 mV / overdrive)
    * - ss_1v62_m20
      - 0.45
      - 0.1, 0.5, 3.5, 20, 100
-     - 45.3, 41.9, 37.3, 33.3, 25.9
-     - 39.91 + 2.699 ln(1 mV / overdrive)
+     - 44.7, 41.3, 36.8, 32.4, 25.1
+     - 39.27 + 2.742 ln(1 mV / overdrive)
    * - ss_1v62_m20
      - 0.01
      - 0.1, 0.5, 3.5, 20, 100
-     - 46.1, 38.4, 30.9, 27.4, 25.4
-     - 37.17 + 3.009 ln(1 mV / overdrive)
+     - 46.6, 38.6, 30.9, 27.1, 24.6
+     - 37.27 + 3.181 ln(1 mV / overdrive)
    * - ff_1v98_85
      - 0.45
      - 0.1, 0.5, 3.5, 20, 100
-     - 22.3, 21.3, 20.5, 19.5, 18.9
-     - 21.09 + 0.490 ln(1 mV / overdrive)
+     - 14.4, 13.6, 12.3, 10.9, 9.3
+     - 12.98 + 0.743 ln(1 mV / overdrive)
    * - ff_1v98_85
      - 0.01
      - 0.1, 0.5, 3.5, 20, 100
-     - 31.1, 30.5, 29.7, 29.1, 28.9
-     - 30.27 + 0.327 ln(1 mV / overdrive)
+     - 19.6, 17.4, 14.1, 11.7, 11.0
+     - 16.32 + 1.318 ln(1 mV / overdrive)
 
 .. figure:: comparator_delay.png
    :width: 90%
@@ -616,10 +683,36 @@ model takes the fitted line at each common mode.
 =======
 
 The power row counts the analog supply and the reference, averaged over ten
-whole frames of the converter bench at 100 kS/s. The logic supply (VDDD)
-feeds the kit buffers that drive the reference drivers' gates, which the row
-does not count. The routed conversion control's own power at 1 MHz is given
-by the flow in the following table.
+whole frames of the converter bench at 100 kS/s, in which the control runs
+in d_cosim behind kit buffers. The whole IP is measured by the control bench,
+which runs the same converter deck with the routed control typed out as the
+kit's cells in place of d_cosim, on the extracted macro, and checks that its
+ten codes and every output before every clock edge equal those of the
+d_cosim run. Its figures at tt_1v80_27 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt_1v80_27
+   * - ``vdda_uw``
+     - uW
+     - 0.467
+   * - ``vref_uw``
+     - uW
+     - 0.327
+   * - ``vddd_uw``
+     - uW
+     - 0.986
+   * - ``total_uw``
+     - uW
+     - 1.78
+
+The flow's ``report_power`` of the routed control at the kit's typical
+Liberty, with the activity of the logic bench's random run annotated on the
+ports and propagated inside, is given beside it as a cross-check in the
+following table. It is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -629,13 +722,13 @@ by the flow in the following table.
      - tt_1v80_27
    * - ``logic_power_uw``
      - uW
-     - 3.95
+     - 0.861
 
 The charge that each supply gives per conversion is given in the following
 table, from the power bench (``make power``) on the schematics, because the
 bench reads device currents that extraction renumbers. It converts four DC
-inputs spread over the range, and power is the charge times the supply
-voltage at 100 kS/s.
+inputs spread over the range with the control in d_cosim, and power is the
+charge times the supply voltage at 100 kS/s.
 
 .. list-table::
    :header-rows: 1
@@ -647,34 +740,34 @@ voltage at 100 kS/s.
      - ff_1v98_85
    * - ``vdda_pc``
      - pC
-     - 10.3
-     - 5.91
-     - 28.5
+     - 1.28
+     - 1.15
+     - 2.67
    * - ``vref_pc``
      - pC
-     - 4.29
-     - 4.72
-     - 3.78
+     - 2.24
+     - 2.56
+     - 1.94
    * - ``vddd_pc``
      - pC
-     - 0.549
-     - 0.448
-     - 0.692
+     - 0.374
+     - 0.307
+     - 0.484
    * - ``vdda_uw``
      - uW
-     - 1.86
-     - 0.957
-     - 5.64
+     - 0.231
+     - 0.186
+     - 0.529
    * - ``vref_uw``
      - uW
-     - 0.386
-     - 0.425
-     - 0.340
+     - 0.201
+     - 0.231
+     - 0.175
    * - ``vddd_uw``
      - uW
-     - 0.0987
-     - 0.0725
-     - 0.137
+     - 0.0673
+     - 0.0498
+     - 0.0957
 
 The VDDA charge is split by block in the following table. Each block's figure
 is the drain current of its devices that sit on VDDA, and the rest flows
@@ -690,34 +783,39 @@ through the PMOS n-wells and gates.
      - ff_1v98_85
    * - ``comparator_pc``
      - pC
-     - 9.72
-     - 5.43
-     - 26.1
+     - 0.850
+     - 0.810
+     - 0.977
    * - ``clock_buffer_pc``
      - pC
-     - 0.693
-     - 0.571
-     - 1.36
+     - 0.443
+     - 0.353
+     - 0.807
    * - ``decision_latch_pc``
      - pC
-     - 0.0976
-     - 0.0558
-     - 1.05
+     - 0.0705
+     - 0.0517
+     - 0.846
    * - ``sampling_switch_pc``
      - pC
-     - 0.0211
-     - 0.0170
-     - 0.172
+     - 0.0188
+     - 0.0153
+     - 0.169
    * - ``vdda_rest_pc``
      - pC
-     - -0.186
-     - -0.165
-     - -0.203
+     - -0.101
+     - -0.0838
+     - -0.129
 
-Nearly all of the VDDA charge is the comparator's. Its only paths from VDDA
-are the tail and the two output inverters. The charge is split by device and
-phase in the following table, where early is the first 60 ns of each
-evaluation, late is the rest of it, and reset is the clock's high phase.
+The comparator's only path from VDDA is its tail, which the clock buffer
+turns off as soon as one output has fallen, so the comparator's nodes stop
+near 1 V at the decision. The output inverters are precharged high during
+reset and pulled down by the latch nodes, with keepers that hold the losing
+output high, so an output whose latch node stops part way up draws no
+current. The charge is split by device and phase in the following table,
+where early is the first 60 ns of each evaluation, late is the rest of it,
+and reset is the clock's high phase. The tail gate and the clock gating are
+the two parts of the clock buffer's charge.
 
 .. list-table::
    :header-rows: 1
@@ -729,77 +827,69 @@ evaluation, late is the rest of it, and reset is the clock's high phase.
      - ff_1v98_85
    * - ``tail_early_pc``
      - pC
-     - 4.49
-     - 2.81
-     - 6.26
+     - 0.849
+     - 0.809
+     - 0.971
    * - ``tail_late_pc``
      - pC
-     - 2.73
-     - 2.53
-     - 4.12
+     - 4.67e-06
+     - 1.53e-09
+     - 0.00207
    * - ``tail_reset_pc``
      - pC
-     - 0.000160
-     - 4.85e-05
-     - 0.00418
+     - 0.000530
+     - 0.00110
+     - 0.00413
    * - ``latch_pmos_early_pc``
      - pC
-     - 1.00
-     - 0.786
-     - 1.24
+     - 0.336
+     - 0.349
+     - 0.342
    * - ``latch_pmos_late_pc``
      - pC
-     - 0.405
-     - 0.383
-     - 1.75
+     - 0.00240
+     - 0.00275
+     - 0.00393
    * - ``latch_nmos_early_pc``
      - pC
-     - 0.729
-     - 0.427
-     - 1.07
+     - 0.104
+     - 0.0587
+     - 0.170
    * - ``latch_nmos_late_pc``
      - pC
-     - 0.389
-     - 0.354
-     - 1.75
+     - 0.00176
+     - 0.00126
+     - 0.00362
    * - ``reset_devices_evaluation_pc``
      - pC
-     - 0.00325
-     - 0.000219
-     - 0.0178
+     - 0.00166
+     - 0.000252
+     - 0.00871
    * - ``reset_devices_reset_pc``
      - pC
-     - 6.03
-     - 4.50
-     - 7.48
+     - 0.748
+     - 0.752
+     - 0.802
    * - ``inverters_evaluation_pc``
      - pC
-     - 2.42
-     - 0.0362
-     - 15.5
+     - 0.0321
+     - 0.0222
+     - 0.0818
    * - ``inverters_reset_pc``
      - pC
-     - 0.0826
-     - 0.0489
-     - 0.237
-
-The tail charges the tail node, both first-stage nodes and the latch nodes
-from ground towards VDDA in every evaluation, through the input pair's gate
-and junction capacitance, and the four reset devices return that charge to
-ground at the next reset. The cross-coupled NMOS carry the rest of the tail's
-charge to ground, during the regeneration and afterwards through the latch
-PMOS of the losing side, which sits at zero gate drive. The weak tail makes
-the latch node that ends high rise slowly, so it crosses the switching region
-of the output inverter behind it slowly, and the inverter conducts from VDDA
-to ground while it does.
-
-That crossing is what makes the VDDA draw fall so steeply from ff_1v98_85 to
-ss_1v62_m20. At the fast corner the inverter's two thresholds overlap widely
-at 1.98 V, and its conduction is the largest single share of the comparator's
-charge. At ss_1v62_m20 the thresholds of the regular devices at -20 C add up
-to about the 1.62 V supply, so the two devices are hardly ever on together.
-The tail charge itself changes far less between the corners, because it
-follows the supply voltage and the node capacitance.
+     - 0.0796
+     - 0.0744
+     - 0.0801
+   * - ``tail_gate_pc``
+     - pC
+     - 0.154
+     - 0.118
+     - 0.261
+   * - ``clock_gating_pc``
+     - pC
+     - 0.178
+     - 0.138
+     - 0.384
 
 The draw with the clock stopped after a reset, the inputs at the common mode
 and every bottom plate at VREF is given in the following table, on the
@@ -819,35 +909,107 @@ netlists of the converter's configuration, at 27 C and 85 C at each corner.
    * - ``vdda_idle_nw``
      - nW
      - 2.19
-     - 35.2
-     - 0.519
-     - 4.66
-     - 24.9
-     - 294
+     - 36.0
+     - 0.503
+     - 4.73
+     - 25.3
+     - 301
    * - ``vref_idle_nw``
      - nW
-     - 0.0348
-     - 0.120
-     - 0.0334
-     - 0.0907
-     - 0.0375
-     - 0.175
+     - 0.0224
+     - 0.0764
+     - 0.0215
+     - 0.0574
+     - 0.0241
+     - 0.111
    * - ``vddd_idle_nw``
      - nW
-     - 0.247
+     - 0.244
      - 0.413
      - 0.144
-     - 0.168
+     - 0.169
      - 0.584
-     - 5.19
+     - 5.08
    * - ``idle_nw``
      - nW
-     - 2.47
-     - 35.7
-     - 0.697
-     - 4.91
-     - 25.6
-     - 299
+     - 2.46
+     - 36.5
+     - 0.668
+     - 4.96
+     - 25.9
+     - 306
+
+6.1 Conversion in Bursts
+------------------------
+
+Below 100 kS/s the clock is given in bursts of ten 1 MHz cycles and held in
+the sampling cycle between them, where the macro and the control draw only
+leakage. A burst runs cycles 1 to 9 and the edge that loads the code and
+returns to cycle 0, so the code of a conversion is ready at the end of its
+own burst, and the top plates track the inputs while the clock is held. The
+power at a rate f is the energy of one conversion times f plus the idle
+draw. The burst bench converts four inputs spread over the range in bursts
+with the routed control as the kit's cells on the extracted macro, and gives
+the figures in the following table (``make power``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt_1v80_27
+     - ss_1v62_m20
+     - ff_1v98_85
+   * - ``vdda_pj``
+     - pJ
+     - 4.72
+     - 3.94
+     - 5.39
+   * - ``vref_pj``
+     - pJ
+     - 3.35
+     - 3.59
+     - 2.96
+   * - ``vddd_pj``
+     - pJ
+     - 9.89
+     - 7.74
+     - 13.4
+   * - ``conversion_pj``
+     - pJ
+     - 18.0
+     - 15.3
+     - 21.7
+   * - ``idle_nw``
+     - nW
+     - 4.54
+     - 368
+     - 324
+   * - ``power_1k_uw``
+     - uW
+     - 0.0225
+     - 0.384
+     - 0.346
+   * - ``power_10k_uw``
+     - uW
+     - 0.184
+     - 0.521
+     - 0.541
+   * - ``power_100k_uw``
+     - uW
+     - 1.80
+     - 1.90
+     - 2.50
+
+.. figure:: power_rate.png
+   :width: 90%
+
+   Power of the whole IP against conversion rate at each corner, from the energy of one conversion and the idle draw.
+
+The idle draw at ss_1v62_m20 is almost all VDDD. Six delay cells on the
+control's en line each carry 37.7 nA there through a 0.42/0.5 hvt PMOS whose
+model bin fails the model's own parameter check at that corner and -20 C, so
+that figure is an artefact of the kit's model (design notes, section 1.37).
 
 7 Supply Rejection
 ==================
@@ -915,34 +1077,34 @@ The model's figures at each corner are given in the following table.
      - ff_1v98_85
    * - ``sndr_db``
      - dB
-     - 49.4
-     - 49.3
      - 49.5
+     - 49.5
+     - 49.7
    * - ``sfdr_db``
      - dB
-     - 66.8
      - 68.0
-     - 66.3
+     - 67.3
+     - 66.8
    * - ``enob_bits``
      - bit
-     - 7.91
-     - 7.90
+     - 7.92
      - 7.93
+     - 7.96
    * - ``dnl_lsb``
      - LSB
-     - 0.0428
-     - 0.0360
-     - 0.0494
+     - 0.0669
+     - 0.0526
+     - 0.0645
    * - ``inl_lsb``
      - LSB
-     - 0.0579
-     - 0.0486
-     - 0.0422
+     - 0.0849
+     - 0.0649
+     - 0.0719
    * - ``agreement_lsb``
      - LSB
      - 0
      - 0
-     - 0
+     - 1
 
 .. figure:: model_spectrum.png
    :width: 90%
@@ -965,7 +1127,7 @@ is drawn in Magic Tcl from the kit's device generators and covers
 2433 um2. The input pair is common-centroid,
 with dummies at the row ends, and both halves of the comparator and both
 sampling switches are mirror images. The checks of the drawn core are given in
-the following table, from the sign-off run of commit 5661269 on 2026-12-25.
+the following table, from the sign-off run of commit 196bfca on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -979,10 +1141,10 @@ the following table, from the sign-off run of commit 5661269 on 2026-12-25.
      - no violation
    * - LVS
      - pass
-     - 68 devices and 11 ports match
+     - 64 devices and 11 ports match
    * - Extraction
      - pass
-     - 304.5 fF and 0 resistors of wiring in build/signoff/core/netlists/core.spice
+     - 314.8 fF and 0 resistors of wiring in build/signoff/core/netlists/core.spice
    * - LEF
      - n/a
      - no block is handed over with a LEF
@@ -996,7 +1158,7 @@ the following table, from the sign-off run of commit 5661269 on 2026-12-25.
 ---------------------
 
 One driver cell covers 30.7 um2,
-and nineteen of them abut in one row under each array. The pull-up sits in an
+and twelve of them abut in one row under each array, one for sixteen units. The pull-up sits in an
 n-well that is tied to VREF by its own tap row, apart from the vdda wells of
 the core, and the well, the VREF rail and the vssa rail run across the whole
 cell, so neighbours merge. The checks are given in the following table.
@@ -1021,9 +1183,9 @@ cell, so neighbours merge. The checks are given in the following table.
      - n/a
      - no block is handed over with a LEF
 
-The driver's own row settles one driver with its eight units from VREF
+The driver's own row settles one driver with its sixteen units from VREF
 through 100 ohm. The rest of the array holds the far side of the units, which
-the bench models as 120 grounded units. The error 400 ns after each input
+the bench models as 112 grounded units. The error 400 ns after each input
 edge and the time to 0.1 LSB are given in the following table. The errors lie
 below the simulator's voltage tolerance of 1 uV, which is 0.00014 LSB.
 
@@ -1037,9 +1199,9 @@ below the simulator's voltage tolerance of 1 uV, which is 0.00014 LSB.
      - ff_1v98_85
    * - ``settle_fall_lsb``
      - LSB
-     - 7.03e-07
-     - 7.46e-07
-     - 1.03e-06
+     - 7.11e-07
+     - 7.55e-07
+     - 1.04e-06
    * - ``settle_rise_lsb``
      - LSB
      - 0
@@ -1047,20 +1209,24 @@ below the simulator's voltage tolerance of 1 uV, which is 0.00014 LSB.
      - 0
    * - ``settle_time_fall_ns``
      - ns
-     - 25.9
-     - 32.8
-     - 21.8
+     - 25.6
+     - 32.7
+     - 21.2
    * - ``settle_time_rise_ns``
      - ns
-     - 8.52
+     - 8.43
      - 14.1
-     - 5.85
+     - 5.65
 
 10.3 Capacitor Array
 --------------------
 
-The array's own row judges each bank's extracted weight against 2^k times the
-array's own unit (its total over 128), so a uniform addition to every unit,
+The array holds 128 units of 4.32 um by 4.32 um (40.0 fF at typical, 34.1 fF
+to 46.5 fF over the cap corners) in a point-symmetric, row- and
+column-balanced field ringed by dummy units. The array's own row steps each
+bank of the extracted array in ngspice and reads the top plate, so the kit's
+MIM model sets each bank's weight, which is judged against 2^k times the
+array's own unit (its total over 128). A uniform addition to every unit,
 which is only a gain, does not count. The checks and the weights are given in
 the following tables.
 
@@ -1079,7 +1245,7 @@ the following tables.
      - 128 devices and 10 ports match
    * - Extraction
      - pass
-     - 1563 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice
+     - 1116 fF and 0 resistors of wiring in build/signoff/cdac/netlists/cdac.spice
    * - LEF
      - n/a
      - no block is handed over with a LEF
@@ -1109,9 +1275,9 @@ the following tables.
      - 16.0
    * - ``weight_lsb_3``
      -
-     - 8.00
-     - 8.00
-     - 8.00
+     - 8.01
+     - 8.01
+     - 8.01
    * - ``weight_lsb_2``
      -
      - 4.00
@@ -1129,22 +1295,101 @@ the following tables.
      - 1.01
    * - ``weight_error_lsb``
      - LSB
-     - 0.00805
-     - 0.00705
-     - 0.00925
+     - 0.0160
+     - 0.0138
+     - 0.0185
+
+The same weights read from the capacitances of the extracted netlist stand
+beside the row as its cross-check, in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt_1v80_27
+     - ss_1v62_m20
+     - ff_1v98_85
+   * - ``weight_lsb_6``
+     -
+     - 64.0
+     - 64.0
+     - 64.0
+   * - ``weight_lsb_5``
+     -
+     - 32.0
+     - 32.0
+     - 32.0
+   * - ``weight_lsb_4``
+     -
+     - 16.0
+     - 16.0
+     - 16.0
+   * - ``weight_lsb_3``
+     -
+     - 8.01
+     - 8.01
+     - 8.01
+   * - ``weight_lsb_2``
+     -
+     - 4.00
+     - 4.00
+     - 4.00
+   * - ``weight_lsb_1``
+     -
+     - 2.00
+     - 2.00
+     - 2.00
+   * - ``weight_lsb_0``
+     -
+     - 1.01
+     - 1.01
+     - 1.01
+   * - ``weight_error_lsb``
+     - LSB
+     - 0.0159
+     - 0.0138
+     - 0.0185
 
 10.4 Macro
 ----------
 
 The macro places the core between the two arrays, which are mirror images
 about the core's vertical axis, so the topp and topn runs have the same
-length, layers and neighbours. A row of nineteen drivers sits under each
-array, each bank's drivers under its bus. It covers
-45403 um2 (403.22 um by 112.6 um). The
-logic pins are on met2 and met3 along the bottom edge, vinp, vref and vinn
-along the top edge (met3, met4 and met3), and vdda and vssa are met3 straps
-at the bottom edge on both sides of the core. topp and topn are labelled
-inside on their met4 runs.
+length and layers. Their neighbours differ: topp couples 0.50 fF to sample
+and 0.10 fF to en, and topn 0.43 fF to sample and 0.10 fF to clk, which leaves
+the plates 25 uV apart (0.004 LSB) at tt_1v80_27 once the switches open on
+equal inputs.
+A row of twelve drivers sits under each array, each bank's drivers under its
+bus. The macro covers 32834 um2
+(342.74 um by 95.8 um). The logic pins are on met2 and met3 along the bottom
+edge, vinp, vref and vinn along the top edge (met3, met4 and met3), and vdda
+and vssa are met3 straps at the bottom edge on both sides of the core. topp
+and topn are labelled inside on their met4 runs.
+
+The LEF obstructs li1 to met5 over each array's plates grown by 1.2 um (the
+met3 space to a foreign bottom plate, and no li1 or met1 under a plate), over
+the core and over both driver rows, and leaves the edge pins open. signoff's
+LEF check does not test this, so ``make lef`` runs two checks of the
+project's own: one reads the LEF and fails unless every one of those layers
+covers each array's plates from the GDS plus 1.2 um, and one places the
+macro from its LEF in a small sky130hd block with the platform's power grid,
+routes nets past it and to its edge pins, and fails on any grid or signal
+wire over the arrays. The GDS carries the kit's fill blocks on met5 over the
+keep-out and on met1 and met2 under the plates, and none on li1, met3 and
+met4 (open items).
+
+Antenna rules are not run by signoff, and wire resistance is not extracted,
+because the configurations extract capacitance only. The hand figures that
+stand in are these. Each top plate's met4 is 2558 um2 with a 2273 um
+perimeter against the input pair's 32 um2 of gate, so its area ratio is 80
+and its sidewall ratio 60 (met4 0.845 um thick), against the kit's 400, and
+both top plates also reach the sampling switches' diffusion. The VREF path
+from the pin to the farthest driver is about 45 ohm (9 ohm of met4 down the
+axis, 11 ohm of met4 across to the row, 11 ohm in one cut each of via3, via2
+and via1, and 13 ohm of met1 rail, at the sheet and via resistances of the
+kit's Magic technology), against the 1.5 kohm that driver and reference may
+take for the 400 ns settling.
 
 The macro's views are given in the following table.
 
@@ -1157,7 +1402,7 @@ The macro's views are given in the following table.
    * - GDS
      - ``build/layout/fulsar.gds``, built by ``make gds`` from ``layout/fulsar.tcl`` and the block scripts
    * - LEF
-     - ``build/layout/fulsar.lef``, written by Magic from the layout, with OBS over every routed layer and met5 over both arrays
+     - ``build/layout/fulsar.lef``, written by Magic from the layout, with OBS on li1 to met5 over each array grown by 1.2 um, the core and the driver rows
    * - Schematic
      - ``circuit/fulsar.spice``, which includes its blocks
    * - Extracted SPICE
@@ -1165,8 +1410,9 @@ The macro's views are given in the following table.
    * - Model
      - ``model/fulsar_model.sv``, fitted at each corner from the extracted macro
 
-Its checks and its own row, the top-plate parasitic of the extracted macro
-against its array from the sum of the bank steps, are given in the following
+Its checks and its own rows, the larger top-plate parasitic of the
+extracted macro against its array from the sum of the bank steps of both
+sides, and the difference between the two sides, are given in the following
 tables.
 
 .. list-table::
@@ -1181,13 +1427,13 @@ tables.
      - no violation
    * - LVS
      - pass
-     - 400 devices and 24 ports match
+     - 368 devices and 24 ports match
    * - Extraction
      - pass
-     - 3655 fF and 0 resistors of wiring in build/signoff/macro/netlists/fulsar.spice
+     - 2700 fF and 0 resistors of wiring in build/signoff/macro/netlists/fulsar.spice
    * - LEF
      - pass
-     - 0 pieces of metal under no PIN or OBS; 24 pins; 403.22 by 112.6 um
+     - 0 pieces of metal under no PIN or OBS; 24 pins; 342.74 by 95.8 um
 
 .. list-table::
    :header-rows: 1
@@ -1200,13 +1446,21 @@ tables.
      - ss_1v62_m20
      - ff_1v98_85
      - Status
-   * - Top-plate parasitic of the extracted macro against its array, from the sum of the bank steps (``top_parasitic``)
+   * - Larger top-plate parasitic of the extracted macro against its array, from the sum of the bank steps (``top_parasitic``)
      - at most 4
      - %
      - layout
-     - 1.10
-     - 0.993
-     - 1.23
+     - 1.86
+     - 1.67
+     - 2.10
+     - met
+   * - Topp against topn: difference of the two extracted parasitics, in percent of the array (``top_parasitic_match``)
+     - at most 0.5
+     - %
+     - layout
+     - 0.0192
+     - 0.0177
+     - 0.0313
      - met
 
 .. figure:: macro_layout.png
@@ -1229,4 +1483,14 @@ fulsar PASS, fulsar_schematic PASS, core PASS, reference_driver PASS, cdac PASS,
 Only a verdict of PASS is signed off, and OPEN means that every failed item
 stands in the open items.
 
-Nothing stays unmet: no item failed, every stretch row is met, and every part is built.
+The parts that are not built yet are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Reason
+   * - ``macro_fill_blocks``
+     - tool: signoff reads the macro's GDS back into Magic, which takes the kit's fill-block layers as obstructions that its DRC counts as metal and its extraction as shields (932 via.5a and 565 met2.5 errors, bus coupling 153.6 fF read as 27.4 fF with met1 and met2 blocks over the whole keep-out), so the GDS blocks fill on met5 over the keep-out and on met1 and met2 under the plates only, and carries no met3 (107/24), met4 (112/4) or poly (22/24) block; the kit's GDS map has no li1 block. The LEF obstructs li1 to met5 over every array grown by 1.2 um, which make lef checks
+   * - ``comparator_offset_revision``
+     - not shown: the low-power revision must keep the comparator's offset sigma and drift within 5 % of the earlier core's. On the CI's fixed seeds the extracted core reads 2.72 and 2.92 mV and a worst drift of 1.66 mV against 2.34, 2.38 and 1.26 mV (+16, +23 and +32 %), and the schematic 2.67 and 2.63 mV and 1.28 mV against 3.30, 3.54 and 1.53 mV (-19, -26 and -16 %). The seeds draw on other devices because the device order changed, and the benches now load the top plates with the 40 fF array. Decks with the draws held equal, on the earlier array load, gave +0.5 %, +0.4 % and 0 % extracted and +0.2 %, +0.4 % and +2.5 % on the schematic, but they were scratch runs outside the project, so no run of the project shows the 5 % hold

@@ -448,8 +448,9 @@ belong to the ten-bit variant and the hard macro and are not built yet.
        layer covers both arrays plus 1.2 um, and
        ``tests/test_lef_keep_out.py`` with a LEF missing its met1
        obstruction, which fails) and the placement check (0 grid and 0
-       signal shapes over the arrays in the CI run of d366870, where the LEF
-       of ea989b2 gave three met1 rails and a met1 net).
+       signal shapes over the arrays in the CI run of 196bfca, where a run
+       of the same check on the LEF of ea989b2, before the change, gave
+       three met1 rails and a met1 net).
    * - E2
      - The bank-step bench stepped only the P banks, so no row held topp
        against topn and a slip on the N half alone passed CI.
@@ -457,7 +458,7 @@ belong to the ten-bit variant and the hard macro and are not built yet.
      - The bench steps the N banks too, and an own row holds the difference
        of the two parasitics, each against its own array.
      - ``signoff/macro.toml``, 0.019, 0.018 and 0.031 points against 0.5 at
-       the three corners in the CI run of d366870.
+       the three corners in the CI run of 196bfca.
    * - E3
      - Neither the README nor the datasheet said that antenna rules are
        not run and that wire resistance is not extracted.
@@ -496,7 +497,7 @@ belong to the ten-bit variant and the hard macro and are not built yet.
        and every output before every edge with the d_cosim run.
      - The own rows ``logic_netlist_bench`` and ``logic_netlist_reset``
        (0 and 0), ``control_codes`` and ``control_sequence`` (0 codes and 0
-       outputs of 112 edges) in the CI run of d366870.
+       outputs of 112 edges) in the CI run of 196bfca.
    * - F2
      - The ten-bit variant reuses the comparator and needs less drift, so a
        revision that shrinks the latch or moves the offset would cost it.
@@ -519,12 +520,12 @@ belong to the ten-bit variant and the hard macro and are not built yet.
        (design notes, section 1.27). Target 1.2 uW, measured.
      - The own row ``control_logic_power``, 0.986 uW, and
        ``control_total_power``, 1.78 uW against 3.0 uW, in the CI run of
-       d366870.
+       196bfca.
    * - F5
      - A 30 % margin on every locked row can't hold for the model's SNDR.
      - low
      - The margins are held row by row: 30 % of the limit for code error,
        power, delay, noise and offset, and 48.1 dB for the model's SNDR.
-     - The CI run of d366870: code error 0.369 LSB (1.5), power 0.748 uW
+     - The CI run of 196bfca: code error 0.369 LSB (1.5), power 0.748 uW
        (10), delay 36.8 ns (60), noise 0.219 mV (0.8), offset 2.92 mV (5),
        model SNDR 49.5 dB.

@@ -44,7 +44,7 @@ macro each have their own configuration of kind analog with DRC, LVS,
 extraction and one row.
 
 The following table gives every row. The figures come from the `.ci/run` of
-commit d366870 on a clean clone with an empty HOME (33 min 2 s on 8 cores),
+commit 196bfca on a clean clone with an empty HOME (34 min 51 s on 8 cores),
 in which `signoff run` gave SIGNOFF PASS on all six configurations and all
 five planted faults were caught. The last column gives the worst figure of the
 landing before the low-power revision (CI run of 5661269), which had 75.6 fF
